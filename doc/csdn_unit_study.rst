@@ -139,8 +139,9 @@ are at ss_hot_fastrc.
 The pole and the gain sigma are met with margin, and the lag at f_int(4095) is a tenth of the
 2 degrees that the phase budget gives the CS/DN. Without the follower the line's gate charge limits
 the pole to 4.7 MHz. At I_B = 3 uA the N copies cut off at VIN = VCM - 0.6 V at ss_hot_fastrc,
-because R is low there (the kit's equations give 186 kOhm and 3.2 uA of peak current, and ngspice,
-without the body's temperature coefficient, about 215 kOhm). I_B = 3.5 uA keeps 0.8 uA in the copy.
+because R is low there (the kit's equations give 186 kOhm and 3.2 uA of peak current, and the
+combined library of signoff's decks, whose body temperature coefficient ngspice does not apply, about
+215 kOhm). I_B = 3.5 uA keeps 0.8 uA in the copy.
 A 0.4 V drop leaves no room for the N cascode and switch (0.02 V), so 0.3 V is the limit.
 
 The offset fails everywhere. Two points at different X sizes separate the terms. With the copy

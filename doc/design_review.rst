@@ -50,8 +50,8 @@ Findings of the first review
        bench, an f_t of 27 MHz with the feedback factor of 0.85 (doc/opamp.rst). CS/DN pole: open.
        Note that `islora size passives` puts f_int(4095) at 516 kHz at ss_hot_fastrc by the kit's
        equations, 14 % above the plan's 452 kHz, because the plan's figure left out the resistor's
-       temperature coefficient, as ngspice does. The phase row must be judged at 516 kHz
-       (islora:miss:xhigh_po_tempco).
+       temperature coefficient, as signoff's decks do. The phase row must be judged at 516 kHz
+       (islora:resistor_temperature).
    * - 5
      - A loop compensated by habit has 80 to 89 degrees of margin, and Cc halved still leaves 56 to 71
        degrees, so the planted fault escapes.
@@ -148,8 +148,16 @@ root of two, so gate areas that the plan derives from it are up to twice what is
 sizing must start from the tables.
 
 `islora size passives` puts f_int(4095) at 516 kHz at ss_hot_fastrc by the kit's equations, where the
-plan has 452 kHz. The plan's figure, like ngspice, leaves out the temperature coefficient of the
-res_xhigh_po body (about -0.25 % per degree), which lowers R by 15 % at 85 C.
+plan has 452 kHz. The plan's figure, like signoff's decks, leaves out the temperature coefficient of
+the res_xhigh_po body (about -0.25 % per degree), which lowers R by 13 to 15 % at 85 C. signoff writes
+the kit's combined library into its decks, and there the body takes tc1 and tc2 from the model card of
+a behavioural resistor, which ngspice does not apply. The kit's ngspice library puts them on the
+instance, where ngspice applies them. One 1.41 by 85.05 um resistor reads 125.7 kOhm at 27 C with
+either library, and at 85 C it reads 116.1 kOhm with the ngspice library and 125.7 kOhm with the
+combined one. Note that the ngspice library's body tc1 is -1.47e-3 against ngspice's default tnom of
+27 C, where the combined library's card and the kit's equations have -1.47e-3 - 5e-7 rs against 25 C.
+The ngspice library therefore lowers R by 7.6 % at 85 C, and it puts f_int(4095) at ss_hot_fastrc
+at 487 kHz with the stand-in CS/DN and op-amp.
 
 The kit's sf section makes nfet_01v8 fast and pfet_01v8 slow (ID/W at L = 0.15 um and 0.9 V: nfet 62.7
 against 49.0 uA/um at tt, pfet 4.6 against 9.1), the opposite of what the library's header says of

@@ -146,6 +146,23 @@ def test_least_gain_in_either_order(tmp_path, capsys, order):
     assert figures["dc_gain_db"] == pytest.approx(72 + one_hertz, abs=1e-6)
 
 
+@pytest.mark.parametrize("below, above, expected", [(80, 100, 94), (100, 80, 86)])
+def test_gain_between_sweep_points(tmp_path, capsys, below, above, expected):
+    # 1 Hz lies 0.7 of the way from 10^-0.0175 Hz to 10^0.0075 Hz, so the gain is below + 0.7 (above - below) in dB
+    frequencies = [10 ** (-1 + (step + 0.3) / 40) for step in range(400)]
+    assert frequencies[39] < 1 < frequencies[40]
+
+    def opamp(f):
+        return 10 ** ((below if f < 1 else above) / 20)
+
+    for code in loop.CODES:
+        write_case(tmp_path, code, two_pole(1e4, 1e3, 2.5e7), opamp, frequencies)
+    code, figures, _, err = post(tmp_path, capsys)
+    assert code == 0, err
+    for each in loop.CODES:
+        assert figures[f"dc_gain_db_code{each}"] == pytest.approx(expected, abs=1e-6)
+
+
 @pytest.mark.parametrize("slope", [-40, 40])
 def test_least_margin_over_the_crossings_of_one_loop(tmp_path, capsys, slope):
     # |T| falls through 1, rises above it and falls again, and the phase drifts by slope degrees a decade
@@ -246,6 +263,32 @@ def test_undriven_probe_fails(tmp_path, capsys):
     code, _, out, err = post(tmp_path, capsys)
     assert code != 0 and not out
     assert "the probe carries 0 V in the voltage sweep" in err
+
+
+def shift_probe(path, run, share):
+    """Set v(out) of one sweep so that the probe's drive is off by share of the tolerance at every row."""
+    fb, out = (1 + 2 * loop.QUANTITIES.index((run, "v", name)) for name in ("fb", "out"))
+    drive = 1 if run == "voltage" else 0
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        node = complex(float(row[fb]), float(row[fb + 1]))
+        moved = node - drive - share * 1e-6 * max(1, abs(node), abs(node - drive))
+        row[out:out + 2] = [f"{moved.real:.12e}", f"{moved.imag:.12e}"]
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+@pytest.mark.parametrize("run", ["voltage", "current"])
+@pytest.mark.parametrize("share, passes", [(0.9, True), (1.1, False)])
+def test_probe_tolerance_at_its_edge(tmp_path, capsys, run, share, passes):
+    write_all(tmp_path, [two_pole(1e4, 1e3, 2.5e7)] * 3)
+    shift_probe(tmp_path / "loop_code2048.txt", run, share)
+    code, _, out, err = post(tmp_path, capsys)
+    if passes:
+        assert code == 0, err
+    else:
+        assert code != 0 and not out
+        assert "loop_code2048.txt" in err and f"in the {run} sweep" in err
 
 
 # ngspice

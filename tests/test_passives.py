@@ -180,24 +180,83 @@ def test_kit_equations_against_ngspice(devices_in_ngspice, name):
         assert mim(w, l, corner.passives) == pytest.approx(values[f"cap{index}"], rel=0.01)
 
 
-def test_ngspice_still_drops_the_body_temperature_coefficient(devices_in_ngspice):
+def test_combined_library_still_leaves_the_body_at_25_c(devices_in_ngspice):
     corner = kit.CORNERS["ss_hot"]
     simulated = devices_in_ngspice["ss_hot"]["res2"]
     with_coefficient = xhigh_po(1.41, 85.05, corner.passives, corner.temp)
-    # Once ngspice applies the coefficient, the fint_4095_hz_ngspice figures and as_ngspice can go.
+    # Once signoff's decks see the coefficient, the fint_4095_hz_ngspice figures and as_ngspice can go.
     assert simulated / with_coefficient == pytest.approx(1.17, abs=0.02), \
-        "ngspice now gives res_xhigh_po its body temperature coefficient"
+        "ngspice now applies the body temperature coefficient of res_xhigh_po from the kit's combined library"
 
 
-TEMPCO_MISS = ("islora:miss:xhigh_po_tempco: ngspice leaves out the body temperature coefficient of res_xhigh_po, "
-                "so every bench reads R, RF and Rc at their 25 C values")
+RESISTOR_TEMPERATURE = ("islora:resistor_temperature: tool: ngspice does not apply the body temperature coefficient "
+                        "of res_xhigh_po from the resbody model card of the kit's combined library, so signoff's "
+                        "decks read R, RF and Rc at their 25 C values")
 
 
-@pytest.mark.xfail(reason=TEMPCO_MISS, strict=True)
-def test_ngspice_gives_res_xhigh_po_its_temperature_coefficient(devices_in_ngspice):
+@pytest.mark.xfail(reason=RESISTOR_TEMPERATURE, strict=True)
+def test_combined_library_gives_the_body_its_temperature_coefficient(devices_in_ngspice):
     corner = kit.CORNERS["ss_hot"]
     simulated = devices_in_ngspice["ss_hot"]["res2"]
     assert simulated == pytest.approx(xhigh_po(1.41, 85.05, corner.passives, corner.temp), rel=0.01)
+
+
+# the body's temperature coefficient in each of the kit's libraries
+
+LIBRARIES = {"ngspice": "libs.tech/ngspice/sky130.lib.spice", "combined": "libs.tech/combined/sky130.lib.spice"}
+
+
+@pytest.fixture(scope="module")
+def resistor_by_library(tmp_path_factory):
+    """One 1.41 by 85.05 um res_xhigh_po at tt, at 27 C and then at 85 C, with each of the kit's libraries."""
+    found = {}
+    for name, library in LIBRARIES.items():
+        folder = tmp_path_factory.mktemp(f"library_{name}")
+        lines = [f"* res_xhigh_po at 27 C and 85 C with the kit's {name} library",
+                 f".lib {kit.kit().root / library} tt", ".temp 27", "Vr r 0 0.01",
+                 "Xr r 0 0 sky130_fd_pr__res_xhigh_po W=1.41 L=85.05 mult=1 m=1",
+                 ".control", "op", "let cool = 0.01 / abs(i(Vr))", "print cool",
+                 "option temp=85", "op", "let hot = 0.01 / abs(i(Vr))", "print hot", ".endc", ".end"]
+        output = ngspice(folder, "library.spice", lines)
+        assert "Doing analysis at TEMP = 85" in output, f"the {name} library's run never reached 85 C"
+        values = printed(output)
+        missing = [key for key in ("cool", "hot") if key not in values]
+        assert not missing, f"ngspice printed no {', '.join(missing)} with the {name} library"
+        found[name] = values
+    return found
+
+
+def on_instance(w, l, temp):
+    """res_xhigh_po at tt by the kit's ngspice library, worked by hand.
+
+    That library sets tc1 and tc2 on the body and head instances, with no model card, so they count from
+    ngspice's default tnom of 27 C. Its body tc1 is -1.47e-3, where the combined library's card has
+    -1.47e-3 - 5e-7 rs against 25 C.
+    """
+    heads = xhigh_po(w, 0.0592, "typ", 25.0)
+    body = xhigh_po(w, l, "typ", 25.0) - heads
+    delta = temp - 27.0
+    return body * (1 - 1.47e-3 * delta + 2.7e-6 * delta**2) + heads * (1 - 4.3e-4 * delta - 1.3e-5 * delta**2)
+
+
+def test_ngspice_library_applies_the_body_coefficient(resistor_by_library):
+    values = resistor_by_library["ngspice"]
+    assert values["cool"] == pytest.approx(125.7e3, rel=1e-3)
+    assert values["hot"] == pytest.approx(116.1e3, rel=1e-3)
+    for key, temp in (("cool", 27), ("hot", 85)):
+        assert values[key] == pytest.approx(on_instance(1.41, 85.05, temp), rel=1e-4), key
+    assert values["hot"] / values["cool"] == pytest.approx(0.924, abs=0.002)
+
+
+def test_combined_library_keeps_the_body_at_25_c(resistor_by_library):
+    values = resistor_by_library["combined"]
+    assert values["cool"] == pytest.approx(resistor_by_library["ngspice"]["cool"], rel=1e-4)
+    assert values["hot"] == pytest.approx(125.7e3, rel=1e-3)
+
+    # the heads' own coefficient still moves R by 8e-5 between the two runs
+    for key, temp in (("cool", 27), ("hot", 85)):
+        assert values[key] == pytest.approx(passives.as_ngspice(1.41, 85.05, "typ", temp), rel=1e-5), key
+    assert values["hot"] / values["cool"] == pytest.approx(1.0, abs=2e-4)
 
 
 # the integrator's passives against ngspice

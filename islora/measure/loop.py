@@ -134,7 +134,7 @@ def check_probe(path, columns):
     for run, drive in (("voltage", 1), ("current", 0)):
         for fb, out in zip(columns[(run, "v", "fb")], columns[(run, "v", "out")]):
             if abs(fb - out - drive) > 1e-6 * max(1, abs(fb), abs(out)):
-                raise LoopError(f"{path}: the probe carries {abs(fb - out):.6g} V in the {run} sweep, not {drive} V")
+                raise LoopError(f"{path}: the probe carries {abs(fb - out):.9g} V in the {run} sweep, not {drive} V")
 
 
 def tian(v_voltage, i_voltage, v_current, i_current):

@@ -99,10 +99,12 @@ def substrate_factor(vcm):
 
 
 def as_ngspice(w, l, passives, temp):
-    """res_xhigh_po as ngspice simulates it, with the heads' temperature coefficients but not the body's.
+    """res_xhigh_po as signoff's decks simulate it, with the heads' temperature coefficients but not the body's.
 
-    The kit writes the body as an expression of its own voltages, and ngspice then leaves the model's tc1
-    and tc2 out, so the benches see the body at its 25 C value. A zero-length body isolates the heads.
+    The kit's combined library gives the body's tc1 and tc2 on the model card of a behavioural resistor,
+    and ngspice does not apply a card's coefficients to one, so the body stays at its 25 C value. The
+    kit's ngspice library puts them on the instance, where ngspice applies them. A zero-length body
+    isolates the heads.
     """
     heads = xhigh_po(w, 0.0592, passives, temp)
     return xhigh_po(w, l, passives, 25.0) - xhigh_po(w, 0.0592, passives, 25.0) + heads
@@ -258,8 +260,9 @@ def render(sizes, predictions, source):
              f"fstep_hz = {ideal_fint(1):.4f}", f"fint_4095_hz = {ideal_fint(FULL_SCALE):.1f}", "",
              "# capacitance in parallel with C that the joints between resistor segments add at tt, which C absorbs",
              "[correction]", f"c_pf = {equivalent_capacitance(sizes) * 1e12:.4f}", ""]
-    lines += ["# predictions from the kit's equations", "# fint_4095_hz_ngspice is what ngspice gives, "
-              "because it leaves out the temperature coefficient of the resistor body"]
+    lines += ["# predictions from the kit's equations",
+              "# fint_4095_hz_ngspice is what signoff's decks give, because ngspice does not apply the resistor "
+              "body's temperature coefficient from the kit's combined library"]
     for prediction in predictions:
         lines += [f"[predicted.{prediction.corner}]", f"r_ohm = {prediction.r_ohm:.1f}",
                   f"rf_ohm = {prediction.rf_ohm:.1f}", f"c_pf = {prediction.c_pf:.4f}",
