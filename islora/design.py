@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PINS = {
     "nfet": ("d", "g", "s", "b"),
     "pfet": ("d", "g", "s", "b"),
+    "pfet_lvt": ("d", "g", "s", "b"),
     "res_xhigh_po": ("p", "n", "b"),
     "cap_mim_m3_1": ("top", "bottom"),
 }
@@ -68,7 +69,7 @@ def load(path):
             raise DesignError(f"{path}: device {name} needs the pins {', '.join(PINS[kind])}")
         sizes = {}
         for size in ("w", "l", "nf", "m"):
-            value = entry.get(size, 1 if size == "nf" and kind not in ("nfet", "pfet") else None)
+            value = entry.get(size, 1 if size == "nf" and kind not in ("nfet", "pfet", "pfet_lvt") else None)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise DesignError(f"{path}: device {name} needs a positive {size}")
             if size in ("nf", "m") and not float(value).is_integer():
@@ -83,6 +84,7 @@ def load(path):
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
+    "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
     "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
 }
@@ -92,7 +94,7 @@ def spice_line(device):
     """One device as the LVS form of xschem's netlist writes it, pins in the kit subcircuit's order."""
     nets = " ".join(device.pins[pin] for pin in PINS[device.kind])
     name = "X" + device.name.upper()
-    if device.kind in ("nfet", "pfet"):
+    if device.kind in ("nfet", "pfet", "pfet_lvt"):
         return f"{name} {nets} {MODELS[device.kind]} L={device.l:g} W={device.w * device.nf:g} nf={device.nf} m={device.m}"
     return f"{name} {nets} {MODELS[device.kind]} W={device.w:g} L={device.l:g} m={device.m}"
 

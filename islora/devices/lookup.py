@@ -199,6 +199,10 @@ class Tables:
             vgs = brentq(excess, self.vgs[index], self.vgs[index + 1], xtol=1e-7)
         return self._point(curve, device, L, vgs, vds, vsb)
 
+    def curve(self, device, L, vds, vsb=0.0):
+        """The VGS sweep of one device at a length, VDS and VSB, as the lookups interpolate it."""
+        return self._curve(device, L, vds, vsb)
+
     def _curve(self, device, L, vds, vsb):
         if device not in self._data:
             raise TableError(f"unknown device {device!r}; the tables hold {' and '.join(DEVICES)}")
