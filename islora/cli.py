@@ -16,7 +16,7 @@ def main(argv=None):
     tables.add_argument("--mismatch-samples", type=int, help="Monte Carlo seeds per mismatch corner (tt and ss)")
 
     size = commands.add_parser("size", help="size a cell from the tables or the kit's passive equations")
-    size.add_argument("cell", choices=["opamp", "passives", "ladder", "decoder"])
+    size.add_argument("cell", choices=["opamp", "passives", "ladder", "decoder", "comparator", "csdn"])
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--limits", default="signoff/integrator.limits.toml")
     size.add_argument("--out", help="default design/CELL.toml")
@@ -39,6 +39,10 @@ def main(argv=None):
             from .sizing import ladder as step
         elif args.cell == "decoder":
             from .sizing import decoder as step
+        elif args.cell == "comparator":
+            from .sizing import comparator as step
+        elif args.cell == "csdn":
+            from .sizing import csdn as step
         else:
             from .sizing import opamp as step
     elif args.command == "schematic":

@@ -9,11 +9,11 @@ from pathlib import Path
 import pytest
 
 from islora import kit
-from islora.measure import carry
+from islora.measure import carry, trim
 from islora.schematic import testbench, xschem
 
 ROOT = Path(__file__).resolve().parents[1]
-STAND_IN = ROOT / "tests/cases/carry_integrator.spice"
+STAND_IN = ROOT / "tests/cases/integrator_standin.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -26,17 +26,27 @@ def write_gain(folder, code, gain, phase_deg=0.0, vin=1.0):
     (Path(folder) / carry.gain_file(code)).write_text(text)
 
 
-def write_operating_point(folder, vout, vcm=0.9):
+def write_operating_point(folder, code, vout, vcm=0.9, trimmed=True):
     text = f" vdd v(vout) v(vcm)\n 1.8e+00 {vout:.12e} {vcm:.12e}\n"
-    (Path(folder) / carry.OPERATING_POINT_FILE).write_text(text)
+    (Path(folder) / carry.operating_point_file(code, trimmed)).write_text(text)
 
 
-def write_all(folder, changes=None, vout=0.9, phase_deg=0.0):
-    """G(c) = c at every code, so one LSB is exactly 1, except where changes says otherwise."""
+def write_trim(folder, text="trim_code 20"):
+    (Path(folder) / trim.FILE).write_text(text + "\n")
+
+
+def write_all(folder, changes=None, vout=0.9, phase_deg=0.0, offsets=None, untrimmed=None):
+    """G(c) = c at every code, so one LSB is exactly 1, and VOUT at vout, except where the dictionaries say otherwise.
+
+    offsets and untrimmed give VOUT - VCM in volts by code, with and without the trim.
+    """
     gains = {code: float(code) for code in carry.CODES} | (changes or {})
     for code, value in gains.items():
         write_gain(folder, code, value, phase_deg)
-    write_operating_point(folder, vout)
+    for table, trimmed in ((offsets or {}, True), (untrimmed or {}, False)):
+        for code in carry.CODES:
+            write_operating_point(folder, code, 0.9 + table[code] if code in table else vout, trimmed=trimmed)
+    write_trim(folder)
 
 
 def post(folder, capsys):
@@ -56,6 +66,8 @@ def test_even_steps_read_zero(tmp_path, capsys):
     assert figures["dnl_min_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["dnl_high_min_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["vout_offset_mv"] == 0
+    assert figures["vout_offset_untrimmed_mv"] == 0
+    assert figures["trim_code"] == 20
 
 
 def test_planted_step_of_minus_two_lsb_is_exact(tmp_path, capsys):
@@ -119,6 +131,42 @@ def test_offset_is_positive_on_either_side_of_vcm(tmp_path, capsys, vout):
     code, figures, _, err = post(tmp_path, capsys)
     assert code == 0, err
     assert figures["vout_offset_mv"] == pytest.approx(50, abs=1e-9)
+    assert figures["vout_offset_untrimmed_mv"] == pytest.approx(50, abs=1e-9)
+    assert figures["offset_mv_code127"] == pytest.approx((vout - 0.9) * 1e3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(63, 4095), (127, 3841)])
+@pytest.mark.parametrize("larger", ["first", "second"])
+def test_largest_offset_over_the_codes_in_either_order(tmp_path, capsys, first, second, larger):
+    # 41 mV against -37 mV, with 5 mV at every other code
+    values = {first: 0.041, second: -0.037} if larger == "first" else {first: 0.037, second: -0.041}
+    offsets = {code: 0.005 for code in carry.CODES} | values
+    write_all(tmp_path, offsets=offsets)
+    code, figures, _, err = post(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["vout_offset_mv"] == pytest.approx(41, abs=1e-9)
+    assert figures["vout_offset_code"] == (first if larger == "first" else second)
+    assert figures["vout_offset_untrimmed_mv"] == 0
+
+
+@pytest.mark.parametrize("larger", [63, 2048])
+def test_largest_untrimmed_offset_in_either_order(tmp_path, capsys, larger):
+    smaller = 2048 if larger == 63 else 63
+    write_all(tmp_path, offsets={4095: -0.012}, untrimmed={larger: -0.640, smaller: 0.410, 4095: 0.020})
+    code, figures, _, err = post(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["vout_offset_untrimmed_mv"] == pytest.approx(640, abs=1e-9)
+    assert figures["vout_offset_mv"] == pytest.approx(12, abs=1e-9)
+    assert figures["vout_offset_code"] == 4095
+
+
+@pytest.mark.parametrize("written, read", [("trim_code 0", 0), ("trim_code 63", 63), ("trim_code 20", 20)])
+def test_trim_code_is_printed(tmp_path, capsys, written, read):
+    write_all(tmp_path)
+    write_trim(tmp_path, written)
+    code, figures, _, err = post(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["trim_code"] == read
 
 
 def test_judged_names_are_printed_once(tmp_path, capsys):
@@ -126,8 +174,9 @@ def test_judged_names_are_printed_once(tmp_path, capsys):
     code, _, out, err = post(tmp_path, capsys)
     assert code == 0, err
     names = re.findall(r"(?m)^(\w+) = ", out)
-    assert len(names) == len(set(names)) == len(carry.CODES) + len(carry.LOCKED_PAIRS + carry.HIGH_PAIRS) + 3
-    assert names[-3:] == ["dnl_min_lsb", "vout_offset_mv", "dnl_high_min_lsb"]
+    assert len(names) == len(set(names)) == 2 * len(carry.CODES) + len(carry.LOCKED_PAIRS + carry.HIGH_PAIRS) + 6
+    assert names[-6:] == ["trim_code", "dnl_min_lsb", "dnl_high_min_lsb", "vout_offset_code", "vout_offset_mv",
+                          "vout_offset_untrimmed_mv"]
 
 
 # inputs that must fail
@@ -142,12 +191,37 @@ def failed(tmp_path, capsys, *words):
 
 @pytest.mark.parametrize("missing, message", [
     (carry.gain_file(2048), "carry_code2048.txt is missing"),
-    (carry.OPERATING_POINT_FILE, "there is no operating point at code 4095"),
+    (trim.FILE, "trim_code.txt is missing, so the trim search did not finish"),
 ])
 def test_missing_file_fails(tmp_path, capsys, missing, message):
     write_all(tmp_path)
     (tmp_path / missing).unlink()
     failed(tmp_path, capsys, message)
+
+
+@pytest.mark.parametrize("trimmed, state", [(True, "with the trim"), (False, "at the centre trim code")])
+@pytest.mark.parametrize("code", carry.CODES)
+def test_missing_operating_point_of_any_code_fails(tmp_path, capsys, code, trimmed, state):
+    write_all(tmp_path)
+    (tmp_path / carry.operating_point_file(code, trimmed)).unlink()
+    failed(tmp_path, capsys, carry.operating_point_file(code, trimmed),
+           f"there is no operating point at code {code} {state}")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "reads ''"),
+    ("20", "reads '20', where the trim search writes 'trim_code N'"),
+    ("trim_code", "reads 'trim_code'"),
+    ("trim_code 2.0e+01", "reads 'trim_code 2.0e+01'"),
+    ("trim_code 20\ntrim_code 21", "where the trim search writes"),
+    ("trim_code $trim_found", "reads 'trim_code $trim_found'"),
+    ("trim_code 64", "the trim code 64 is outside 0 to 63"),
+    ("trim_code -1", "the trim code -1 is outside 0 to 63"),
+])
+def test_bad_trim_file_fails(tmp_path, capsys, text, message):
+    write_all(tmp_path)
+    write_trim(tmp_path, text)
+    failed(tmp_path, capsys, trim.FILE, message)
 
 
 def garble(path, how):
@@ -193,10 +267,11 @@ def test_garbled_gain_file_fails(tmp_path, capsys, how, message):
     ("rows", "holds 2 rows of numbers"),
     ("not finite", "a value is not finite"),
 ])
-def test_garbled_operating_point_fails(tmp_path, capsys, how, message):
+@pytest.mark.parametrize("trimmed", [True, False])
+def test_garbled_operating_point_fails(tmp_path, capsys, how, message, trimmed):
     write_all(tmp_path)
-    garble(tmp_path / carry.OPERATING_POINT_FILE, how)
-    failed(tmp_path, capsys, carry.OPERATING_POINT_FILE, message)
+    garble(tmp_path / carry.operating_point_file(1024, trimmed), how)
+    failed(tmp_path, capsys, carry.operating_point_file(1024, trimmed), message)
 
 
 def test_zero_gain_fails(tmp_path, capsys):
@@ -216,8 +291,22 @@ def test_undriven_input_fails(tmp_path, capsys):
     ({code: float(code) for code in carry.CODES} | {255: -3.0}, "gain at code 255 is -3"),
 ])
 def test_bad_gains_fail(gains, message):
+    offsets = {code: 0.0 for code in carry.CODES}
     with pytest.raises(carry.CarryError, match=message):
-        carry.figures_of(gains, 0.0)
+        carry.figures_of(gains, offsets, offsets, 20)
+
+
+@pytest.mark.parametrize("trimmed, changes, message", [
+    (True, {4094: None}, "offset with the trim at code 4094 is missing"),
+    (False, {255: math.nan}, "offset at the centre trim code at code 255 is nan"),
+])
+def test_bad_offsets_fail(trimmed, changes, message):
+    gains = {code: float(code) for code in carry.CODES}
+    good = {code: 0.0 for code in carry.CODES}
+    bad = {code: value for code, value in (good | changes).items() if value is not None}
+    offsets, untrimmed = (bad, good) if trimmed else (good, bad)
+    with pytest.raises(carry.CarryError, match=message):
+        carry.figures_of(gains, offsets, untrimmed, 20)
 
 
 def test_failure_as_signoff_runs_it(tmp_path):
@@ -242,6 +331,25 @@ def ngspice(folder, deck):
     return log
 
 
+@pytest.mark.parametrize("crossing, expected", [
+    (-5, 0), (0.5, 0), (21.343, 21), (31.5, 31), (32.5, 32), (42.5, 42), (62.5, 62), (63.5, 63), (100, 63)])
+def test_trim_search_keeps_the_largest_code_below_vcm(tmp_path, crossing, expected):
+    # VOUT rises by 56 mV a trim step and crosses VCM at the given trim code; code 4095 must hold during the search
+    lines = ["* trim search alone", ".param vdd=1.8", ".param code=0", f".param trim={trim.CENTRE}", ".param cal=0",
+             testbench.CODE_BIT, "Vdd vdd 0 {vdd}", "Vcal cal 0 {vdd * code_bit(cal, 0)}",
+             "Vd11 d11 0 {vdd * code_bit(code, 11)}",
+             *(f"Vtrim{bit} trim{bit} 0 {{vdd * code_bit(trim, {bit})}}" for bit in range(trim.BITS)),
+             "Bcode found 0 V = (" + " + ".join(f"{1 << bit} * v(trim{bit})" for bit in range(trim.BITS)) + ") / 1.8",
+             f"Bout vout 0 V = 0.9 + 0.056 * (v(found) - ({crossing})) - (v(d11) < 0.9 ? 1 : 0)",
+             "Bcmp cmp 0 V = v(cal) > v(vdd) / 2 && v(vout) > 0.9 ? v(vdd) : 0",
+             ".control", *trim.search(), "op", "print v(found) v(cal) v(cmp)", ".endc", ".end", ""]
+    log = ngspice(tmp_path, "\n".join(lines))
+    assert trim.read_code(tmp_path) == expected
+    values = dict(re.findall(r"(?m)^(v\(\w+\)) = (\S+)", log))
+    assert float(values["v(found)"]) == pytest.approx(expected, abs=1e-9)
+    assert float(values["v(cal)"]) == 0 and float(values["v(cmp)"]) == 0
+
+
 def stand_in(folder, **changes):
     """A copy of the stand-in with changed defaults, and its parameters."""
     text = STAND_IN.read_text()
@@ -250,23 +358,42 @@ def stand_in(folder, **changes):
     for name, value in changes.items():
         changed, count = re.subn(rf"(?<=\s){name}=\S+", f"{name}={value}", changed)
         assert count == 1, name
-    path = Path(folder) / "carry_integrator.spice"
+    path = Path(folder) / STAND_IN.name
     path.write_text(text.replace(header, changed))
     return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", changed)}
 
 
-def model_gain(parameters, code):
-    """The stand-in's gain at GAIN_HZ, from its pointer decoding and weights."""
+def model_weight(parameters, code):
+    """The stand-in's share of the input current that reaches the output, from its pointer decoding and weights."""
     pointer, ladder = code >> 8, sum(parameters[f"ladder{bit}"] for bit in range(8) if code >> bit & 1)
-    weight = sum(parameters[f"unit{unit}"] for unit in range(pointer)) + parameters[f"unit{pointer}"] * ladder / 256
+    return sum(parameters[f"unit{unit}"] for unit in range(pointer)) + parameters[f"unit{pointer}"] * ladder / 256
+
+
+def model_gain(parameters, code):
+    """The stand-in's gain at GAIN_HZ."""
     feedback = parameters["rf"] / abs(1 + 2j * math.pi * carry.GAIN_HZ * parameters["rf"] * parameters["c"])
-    return weight * feedback / parameters["r"]
+    return model_weight(parameters, code) * feedback / parameters["r"]
 
 
-def bench_body():
-    """The committed bench less its title, its own model and integrator includes and its .end, as sign-off reads it."""
-    lines = (ROOT / "benches/carry.spice").read_text().splitlines()[1:]
+def model_offset(parameters, code, trim_code):
+    """The stand-in's VOUT - VCM at VIN = VCM, in volts."""
+    current = parameters["ierror"] + parameters["trim_lsb"] * (trim_code - trim.CENTRE)
+    return parameters["rf"] * model_weight(parameters, code) * current + parameters["offset"]
+
+
+def bench_body(bench):
+    """A bench less its title, its own model and integrator includes and its .end, as sign-off reads it."""
+    lines = Path(bench).read_text().splitlines()[1:]
     return "\n".join(line for line in lines if not re.match(r"(?i)\.(lib|include|end$)", line))
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    """benches/carry.spice as islora schematic writes it, netlisted against the symbol just rendered."""
+    out = tmp_path_factory.mktemp("generated")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(xschem, "LIBRARY", out / "xschem")
+        return testbench.write_carry(out)
 
 
 def post_as_signoff(folder):
@@ -277,34 +404,42 @@ def post_as_signoff(folder):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
 
 
+# Each case gives the stand-in's changes, and the trim code and the largest VOUT - VCM with the trim and at the
+# centre code, in mV, worked out by hand. At code 4095 the copies weigh W = (sum of units 0 to 14) + unit15 *
+# (ladder sum) / 256, and one trim step moves VOUT by RF W 3.5 nA.
 PLANTED = {
-    # a light ladder MSB makes 128 fall short of 127, and only there
-    "ladder bit 7 light": {"ladder7": 126.5, "offset": -0.04},
-    # the pointer decoder keeps every carry's step positive whatever the units do
-    "units off": {"unit0": 1.02, "unit1": 0.97, "unit14": 0.99, "unit15": 1.01, "offset": 0.025},
+    # a light ladder MSB makes 128 fall short of 127, and only there; W = 15 + 253.5/256 = 15.990, a step is
+    # 55.97 mV, and -40 mV + 55.97 mV (t - 32) stays below 0 up to t = 32, which leaves -40 mV at every code
+    "ladder bit 7 light": ({"ladder7": 126.5, "offset": -0.04}, 32, 40.0, 40.0),
+    # the pointer decoder keeps every carry's step positive whatever the units do; W = 14.98 + 1.01 * 255/256 =
+    # 15.986, a step is 55.95 mV, and 25 mV + 55.95 mV (t - 32) stays below 0 up to t = 31, which leaves -30.95 mV
+    "units off": ({"unit0": 1.02, "unit1": 0.97, "unit14": 0.99, "unit15": 1.01, "offset": 0.025}, 31, 30.95, 25.0),
+    # 37.3 nA into X; W = 15.996, a step is 55.99 mV, and the untrimmed 596.65 + 25 = 621.65 mV crosses 0 at
+    # t = 32 - 621.65 / 55.99 = 20.90, so the search keeps 20 and leaves 621.65 - 12 * 55.99 = -50.18 mV
+    "error current": ({"ierror": 37.3e-9, "offset": 0.025}, 20, 50.18, 621.65),
 }
 
 
 @pytest.fixture(scope="module", params=list(PLANTED))
-def planted_run(request, tmp_path_factory):
+def planted_run(request, tmp_path_factory, generated):
     folder = tmp_path_factory.mktemp("carry")
-    parameters = stand_in(folder, **PLANTED[request.param])
+    changes, *hand = PLANTED[request.param]
+    parameters = stand_in(folder, **changes)
     header = kit.kit().header(kit.CORNERS["tt"])
-    deck = ["* carry bench with the stand-in integrator", header, f".include {folder / 'carry_integrator.spice'}",
-            bench_body(), ".end", ""]
+    deck = ["* carry bench with the stand-in integrator", header, f".include {folder / STAND_IN.name}",
+            bench_body(generated), ".end", ""]
     ngspice(folder, "\n".join(deck))
-    return request.param, parameters, post_as_signoff(folder), folder
+    return request.param, parameters, hand, post_as_signoff(folder), folder
 
 
 def test_bench_end_to_end_recovers_the_planted_weights(planted_run):
-    name, parameters, figures, _ = planted_run
+    name, parameters, _, figures, _ = planted_run
     gains = {code: model_gain(parameters, code) for code in carry.CODES}
     for code in carry.CODES:
         assert figures[f"gain_code{code}"] == pytest.approx(gains[code], rel=1e-7)
     for low, high in carry.LOCKED_PAIRS + carry.HIGH_PAIRS:
         expected = (gains[high] - gains[low]) / (gains[4095] / 4095) - 1
         assert figures[f"dnl_lsb_{low}_{high}"] == pytest.approx(expected, abs=1e-6)
-    assert figures["vout_offset_mv"] == pytest.approx(abs(parameters["offset"]) * 1e3, abs=1e-6)
 
     locked = {pair: figures[f"dnl_lsb_{pair[0]}_{pair[1]}"] for pair in carry.LOCKED_PAIRS}
     assert figures["dnl_min_lsb"] == min(locked.values())
@@ -316,9 +451,22 @@ def test_bench_end_to_end_recovers_the_planted_weights(planted_run):
         assert all(figures[f"dnl_lsb_{low}_{high}"] > -1 for low, high in carry.LOCKED_PAIRS[2:])
 
 
+def test_trim_search_finds_the_code_worked_out_by_hand(planted_run):
+    _, parameters, (trim_code, offset_mv, untrimmed_mv), figures, _ = planted_run
+    assert figures["trim_code"] == trim_code
+    assert figures["vout_offset_mv"] == pytest.approx(offset_mv, abs=0.01)
+    assert figures["vout_offset_untrimmed_mv"] == pytest.approx(untrimmed_mv, abs=0.01)
+    offsets = {code: model_offset(parameters, code, trim_code) for code in carry.CODES}
+    for code in carry.CODES:
+        assert figures[f"offset_mv_code{code}"] == pytest.approx(offsets[code] * 1e3, abs=1e-6)
+    assert figures["vout_offset_mv"] == pytest.approx(max(map(abs, offsets.values())) * 1e3, abs=1e-6)
+    untrimmed = max(abs(model_offset(parameters, code, trim.CENTRE)) for code in carry.CODES)
+    assert figures["vout_offset_untrimmed_mv"] == pytest.approx(untrimmed * 1e3, abs=1e-6)
+
+
 def test_stand_in_is_a_non_inverting_integrator(planted_run):
     # RF sets the gain at 100 Hz, so the phase is -atan(w RF C) rather than near -90 degrees
-    _, parameters, _, folder = planted_run
+    _, parameters, _, _, folder = planted_run
     _, *parts = carry.read(folder / carry.gain_file(4095), carry.AC_HEADER)
     phase = math.degrees(cmath.phase(complex(*parts[:2]) / complex(*parts[2:])))
     lag = math.degrees(math.atan(2 * math.pi * carry.GAIN_HZ * parameters["rf"] * parameters["c"]))
@@ -344,23 +492,29 @@ def test_mismatch_sample_holds_across_alterparam_and_reset(tmp_path):
 
 # generated files
 
-def test_bench_suits_signoff():
-    text = (ROOT / "benches/carry.spice").read_text()
-    assert re.findall(r"(?im)^x\S* .* isl_integrator$", text) == [
-        "Xdut vin vout vcm dump lref ibias d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 VDD VSS isl_integrator"]
+PORTS = ("VDD VSS VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
+         "TRIM5 CAL CMP").split()
+
+
+def test_bench_suits_signoff(generated):
+    text = generated.read_text()
+    joined = re.sub(r"\s*\n\+\s*", " ", text)
+    assert re.findall(r"(?im)^x\S* .* isl_integrator$", joined) == [
+        "Xdut VDD VSS " + " ".join(port.lower() for port in PORTS[2:]) + " isl_integrator"]
     assert re.findall(r"(?im)^\.lib .*$", text) == [".lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt"]
     assert re.findall(r"(?im)^\.include .*$", text) == [f".include {testbench.INTEGRATOR_NETLIST}"]
     assert not re.search(r"(?im)^\s*(\.temp|\.option|setseed|mc_source)\b", text)
     assert not re.search(r"(?m)^[^*].*/(opt|home|tmp|work)/", text)
+    assert not re.search(r"(?im)^\s*\.(ic|nodeset)\b|\buic\b", text)
     assert [int(code) for code in re.findall(r"(?m)^alterparam code = (\d+)$", text)] == [
-        code for code in carry.CODES if code != carry.FULL_SCALE]
-    assert re.search(rf"(?m)^\.param code={carry.FULL_SCALE}$", text)
+        trim.SEARCH_CODE, *carry.CODES, *carry.CODES]
+    assert re.findall(r"(?m)^\s*alterparam trim = (\S+)$", text) == ["$trim_trial", "$trim_found", str(trim.CENTRE)]
+    for name, value in (("code", carry.FULL_SCALE), ("trim", trim.CENTRE), ("cal", 0)):
+        assert re.search(rf"(?m)^\.param {name}={value}$", text)
 
 
 def test_symbol_pins_are_in_subcircuit_order():
-    symbol = (ROOT / "xschem/isl_integrator.sym").read_text()
-    ports = "VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 VDD VSS".split()
-    assert re.findall(r"(?m)^B 5 .*\{name=(\w+) ", symbol) == ports
+    assert re.findall(r"(?m)^B 5 .*\{name=(\w+) ", testbench.render_integrator_symbol()) == PORTS
 
 
 def test_committed_schematic_and_symbol_are_the_rendered_templates():
@@ -382,8 +536,8 @@ def test_stale_symbol_is_refused(tmp_path, monkeypatch):
         testbench.write_carry(tmp_path / "out")
 
 
-def test_generated_files_say_so_in_their_first_line():
+def test_generated_files_say_so_in_their_first_line(generated):
     for path, template in (("xschem/carry_tb.sch", "carry_tb.sch.j2"), ("benches/carry.spice", "carry_tb.sch.j2"),
                            ("xschem/isl_integrator.sym", "integrator.sym.j2")):
-        first = (ROOT / path).read_text().splitlines()[0]
+        first = (generated.parents[1] / path).read_text().splitlines()[0]
         assert f"generated by islora schematic from islora/schematic/templates/{template}" in first

@@ -1,22 +1,22 @@
-"""Post script of the carry bench: DNL at the carries and the output offset at code 4095.
+"""Post script of the carry bench: DNL at the carries and the output offset over every code.
 
-The bench holds one isl_integrator and steps its code with alterparam and reset, so every code sees the same
-mismatch sample. Each code gets an AC run at 100 Hz, from which we take the gain G = |vout/vin|, and at code 4095
-the operating point gives VOUT - VCM. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1.
+The bench holds one isl_integrator, runs the trim search, and then steps its code with alterparam and reset, so every
+code sees the same mismatch sample and the same trim code. Each code gets an operating point, for VOUT - VCM, and an
+AC run at 100 Hz, from which we take the gain G = |vout/vin|. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1.
+The operating points are then taken once more at the centre trim code for the untrimmed offset.
 """
 
 import math
 import sys
 from pathlib import Path
 
-from . import post
+from . import post, trim
 
 FULL_SCALE = 4095
 LOCKED_PAIRS = ((63, 64), (127, 128), (255, 256), (511, 512), (1023, 1024), (2047, 2048))
 HIGH_PAIRS = ((3839, 3840), (3840, 3841), (4094, 4095))
 CODES = tuple(sorted({code for pair in LOCKED_PAIRS + HIGH_PAIRS for code in pair} | {FULL_SCALE}))
 GAIN_HZ = 100.0
-OPERATING_POINT_FILE = "carry_op.txt"
 
 AC_HEADER = ("frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)")
 # an operating point has no sweep, so ngspice writes one of its vectors as the scale, whichever comes first
@@ -31,15 +31,22 @@ def gain_file(code):
     return f"carry_code{code}.txt"
 
 
+def operating_point_file(code, trimmed=True):
+    return f"carry_op{code}.txt" if trimmed else f"carry_untrimmed_op{code}.txt"
+
+
 def control():
-    """The deck's .control block. The netlist's own code is 4095, so its operating point and AC run come first."""
+    """The deck's .control block: the trim search, every code with the found trim code, then at the centre code."""
     sweep = f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}"
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "",
-             "op", f"wrdata {OPERATING_POINT_FILE} v(vout) v(vcm)",
-             sweep, f"wrdata {gain_file(FULL_SCALE)} v(vout) v(vin)", ""]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(), "",
+             "* codes with the trim"]
     for code in CODES:
-        if code != FULL_SCALE:
-            lines += [f"alterparam code = {code}", "reset", sweep, f"wrdata {gain_file(code)} v(vout) v(vin)", ""]
+        lines += [f"alterparam code = {code}", "reset", "op", f"wrdata {operating_point_file(code)} v(vout) v(vcm)",
+                  sweep, f"wrdata {gain_file(code)} v(vout) v(vin)", ""]
+    lines += ["* codes at the centre trim code", f"alterparam trim = {trim.CENTRE}"]
+    for code in CODES:
+        lines += [f"alterparam code = {code}", "reset", "op",
+                  f"wrdata {operating_point_file(code, trimmed=False)} v(vout) v(vcm)", ""]
     return "\n".join(lines[:-1] + [".endc"])
 
 
@@ -83,11 +90,12 @@ def gain(folder, code):
     return abs(vout / vin)
 
 
-def offset(folder):
-    """V(VOUT) - V(VCM) at code 4095, in volts."""
-    path = Path(folder) / OPERATING_POINT_FILE
+def offset(folder, code, trimmed=True):
+    """V(VOUT) - V(VCM) at one code, in volts."""
+    path = Path(folder) / operating_point_file(code, trimmed)
     if not path.is_file():
-        raise CarryError(f"{path} is missing, so there is no operating point at code {FULL_SCALE}")
+        state = "with the trim" if trimmed else "at the centre trim code"
+        raise CarryError(f"{path} is missing, so there is no operating point at code {code} {state}")
     _, vout, vcm = read(path, OPERATING_POINT_HEADER)
     return vout - vcm
 
@@ -97,31 +105,47 @@ def dnl(gains, pair):
     return (gains[high] - gains[low]) / (gains[FULL_SCALE] / FULL_SCALE) - 1
 
 
-def figures_of(gains, vout_minus_vcm):
-    """Per-code gains, per-pair DNL and the judged figures, from G per code and VOUT - VCM in volts."""
+def require_every_code(values, what):
     for code in CODES:
-        if code not in gains:
-            raise CarryError(f"the gain at code {code} is missing")
-        if not math.isfinite(gains[code]) or gains[code] <= 0:
+        if code not in values:
+            raise CarryError(f"the {what} at code {code} is missing")
+        if not math.isfinite(values[code]):
+            raise CarryError(f"the {what} at code {code} is {values[code]:g}")
+
+
+def figures_of(gains, offsets, untrimmed, trim_code):
+    """Per-code figures, per-pair DNL and the judged figures, from G and VOUT - VCM (volts) per code."""
+    require_every_code(gains, "gain")
+    for code in CODES:
+        if gains[code] <= 0:
             raise CarryError(f"the gain at code {code} is {gains[code]:g}, where it must be positive and finite")
-    if not math.isfinite(vout_minus_vcm):
-        raise CarryError(f"VOUT - VCM at code {FULL_SCALE} is {vout_minus_vcm:g}")
+    require_every_code(offsets, "offset with the trim")
+    require_every_code(untrimmed, "offset at the centre trim code")
 
     steps = {pair: dnl(gains, pair) for pair in LOCKED_PAIRS + HIGH_PAIRS}
+    worst = max(CODES, key=lambda code: abs(offsets[code]))
     lines = [(f"gain_code{code}", gains[code]) for code in CODES]
+    lines += [(f"offset_mv_code{code}", offsets[code] * 1e3) for code in CODES]
     lines += [(f"dnl_lsb_{low}_{high}", value) for (low, high), value in steps.items()]
-    lines += [("dnl_min_lsb", min(steps[pair] for pair in LOCKED_PAIRS)),
-              ("vout_offset_mv", abs(vout_minus_vcm) * 1e3),
-              ("dnl_high_min_lsb", min(steps[pair] for pair in HIGH_PAIRS))]
+    lines += [("trim_code", trim_code),
+              ("dnl_min_lsb", min(steps[pair] for pair in LOCKED_PAIRS)),
+              ("dnl_high_min_lsb", min(steps[pair] for pair in HIGH_PAIRS)),
+              ("vout_offset_code", worst),
+              ("vout_offset_mv", abs(offsets[worst]) * 1e3),
+              ("vout_offset_untrimmed_mv", max(abs(untrimmed[code]) for code in CODES) * 1e3)]
     return lines
 
 
 def figures(folder):
-    return figures_of({code: gain(folder, code) for code in CODES}, offset(folder))
+    trim_code = trim.read_code(folder)
+    gains = {code: gain(folder, code) for code in CODES}
+    offsets = {code: offset(folder, code) for code in CODES}
+    untrimmed = {code: offset(folder, code, trimmed=False) for code in CODES}
+    return figures_of(gains, offsets, untrimmed, trim_code)
 
 
 def main(argv=None):
-    return post.main("carry", figures, CarryError, argv)
+    return post.main("carry", figures, (CarryError, trim.TrimError), argv)
 
 
 if __name__ == "__main__":

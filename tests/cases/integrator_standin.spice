@@ -1,8 +1,12 @@
-* Behavioural stand-in for isl_integrator, for the carry bench's own tests
+* Behavioural stand-in for isl_integrator, for the tests of the carry and startup benches
 * D[11:8] = k sends units 0 to k-1 to the output and unit k into the ladder, which passes D[7:0]/256 of it.
 * The unit weights (nominal 1) and the ladder's bit weights (nominal 2^i) can be moved to plant a carry error.
-.subckt isl_integrator VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 VDD VSS
-+ r=250e3 c=30e-12 rf=1e6 offset=0
+* An error current ierror enters X and is copied with the signal, and the trim DAC adds trim_lsb per step from 32.
+* offset is a further shift of VOUT that the copies do not scale. X follows VCM with x_offset, x_slope and x_bow.
+.subckt isl_integrator VDD VSS VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CMP
++ r=250e3 c=30e-12 rf=1e6 offset=0 ierror=0 trim_lsb=3.5e-9
++ x_offset=0 x_slope=0 x_bow=0 x_tau=1e-6
 + unit0=1 unit1=1 unit2=1 unit3=1 unit4=1 unit5=1 unit6=1 unit7=1
 + unit8=1 unit9=1 unit10=1 unit11=1 unit12=1 unit13=1 unit14=1 unit15=1
 + ladder0=1 ladder1=2 ladder2=4 ladder3=8 ladder4=16 ladder5=32 ladder6=64 ladder7=128
@@ -53,9 +57,22 @@ Bweight weight VSS V = 0
 + + {unit14} * ((v(pointer) > 14.5) + (abs(v(pointer) - 14) < 0.5) * v(ladder) / 256)
 + + {unit15} * ((v(pointer) > 15.5) + (abs(v(pointer) - 15) < 0.5) * v(ladder) / 256)
 
+* trim code, comparator and X
+Btrim trim VSS V = 0
++ + (v(TRIM0, VSS) > v(VDD, VSS) / 2 ? 1 : 0)
++ + (v(TRIM1, VSS) > v(VDD, VSS) / 2 ? 2 : 0)
++ + (v(TRIM2, VSS) > v(VDD, VSS) / 2 ? 4 : 0)
++ + (v(TRIM3, VSS) > v(VDD, VSS) / 2 ? 8 : 0)
++ + (v(TRIM4, VSS) > v(VDD, VSS) / 2 ? 16 : 0)
++ + (v(TRIM5, VSS) > v(VDD, VSS) / 2 ? 32 : 0)
+Bcmp CMP VSS V = v(CAL, VSS) > v(VDD, VSS) / 2 && v(VOUT) > v(VCM) ? v(VDD, VSS) : 0
+Bx xdrive VSS V = v(VCM, VSS) + {x_offset} + {x_slope} * (v(VIN) - v(VCM)) + {x_bow} * (v(VIN) - v(VCM))^2
+Rx xdrive x 1e3
+Cx x VSS {x_tau / 1e3}
+
 * non-inverting integrator around VCM
 Ecm cm VSS VCM VSS 1
-Bin cm integral I = (v(VIN) - v(VCM)) / {r} * v(weight)
+Bin cm integral I = ((v(VIN) - v(VCM)) / {r} + {ierror} + {trim_lsb} * (v(trim) - 32)) * v(weight)
 Cint integral cm {c}
 Rint integral cm {rf}
 Bout VOUT VSS V = v(integral) + {offset}

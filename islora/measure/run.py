@@ -1,0 +1,117 @@
+"""Runs the integrator's benches on its schematic netlist outside signoff, at chosen corners and mismatch seeds.
+
+Each run gets its own folder with the bench deck, the corner's model section from the kit's combined library (as
+signoff writes it), `.option seed` for a mismatch sample, and the netlist of build/netlist included by its full
+path. ngspice runs the deck with one thread, then the bench's post script reads the folder, and the figures of
+every run go to summary.json beside the runs.
+"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..kit import CORNERS, kit
+
+ROOT = Path(__file__).resolve().parents[2]
+
+NETLIST = ROOT / "build/netlist/isl_integrator.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def deck(bench, corner_name, seed=None, benches=ROOT / "benches"):
+    """The bench deck with the corner's models, the seed and the netlist's full path."""
+    path = Path(benches) / f"{bench}.spice"
+    if not path.is_file():
+        raise RunError(f"{path} is missing; run islora schematic first")
+    text = path.read_text()
+    if not any(line.startswith(".lib ") for line in text.split("\n")):
+        raise RunError(f"{path} has no .lib line for the corner's models to replace")
+    corner = CORNERS[corner_name]
+    header = kit().header(corner, mismatch=seed is not None)
+    if seed is not None:
+        header = f".option seed={seed}\n" + header
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith(".lib "):
+            lines.append(header.rstrip())
+        elif line.startswith(".include ") and "isl_integrator.spice" in line:
+            lines.append(f".include {NETLIST}")
+        elif re.fullmatch(r"\.param vdd=\S+", line.strip()):
+            continue
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def run(bench, corner_name, seed, out):
+    label = corner_name if seed is None else f"{corner_name}_seed{seed:02d}"
+    folder = out / bench / label
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck(bench, corner_name, seed))
+    started = time.time()
+    with (folder / "run.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    seconds = time.time() - started
+    post = subprocess.run([sys.executable, "-m", f"islora.measure.{bench}", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+    figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
+    result = {"bench": bench, "corner": corner_name, "seed": seed, "seconds": round(seconds, 1),
+              "ngspice_exit": done.returncode, "post_exit": post.returncode, "figures": figures}
+    if post.returncode:
+        result["error"] = post.stderr.strip()
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=["carry", "startup"])
+    parser.add_argument("--corners", nargs="+", default=["tt"], choices=list(CORNERS))
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch samples at each corner, seeds 1 to N (0: nominal)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--out", default="build/studies/csdn")
+    args = parser.parse_args(argv)
+    if not NETLIST.is_file():
+        print(f"{NETLIST} is missing; run islora schematic first", file=sys.stderr)
+        return 2
+    try:
+        for corner in args.corners:
+            deck(args.bench, corner)
+    except RunError as error:
+        print(error, file=sys.stderr)
+        return 2
+
+    out = ROOT / args.out
+    tasks = [(corner, seed) for corner in args.corners
+             for seed in (range(1, args.seeds + 1) if args.seeds else [None])]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda task: run(args.bench, task[0], task[1], out), tasks))
+
+    summary = out / args.bench / "summary.json"
+    summary.write_text(json.dumps(results, indent=1))
+    failed = 0
+    for result in results:
+        shown = {name: value for name, value in result["figures"].items()
+                 if not re.search(r"_code\d+$|^dnl_lsb_|^x_minus_y", name)}
+        print(f"{args.bench} {result['corner']} seed {result['seed']} {result['seconds']:.0f} s: "
+              + (result.get("error") or json.dumps(shown)))
+        failed += bool(result["ngspice_exit"] or result["post_exit"])
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

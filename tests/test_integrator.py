@@ -1,0 +1,50 @@
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from islora.measure import run
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# seeds of the CS/DN offset study whose X loop settled 120 mV or more off Y
+LATCHED_SEEDS = (13, 20, 24)
+
+
+def operating_point(folder, corner, seed, code, trim):
+    """X - Y and VOUT - VCM of isl_integrator from a fresh operating point, VIN at VCM."""
+    text = run.deck("carry", corner, seed)
+    start, end = text.index(".control"), text.index(".endc")
+    control = "\n".join([".control", f"alterparam code = {code}", f"alterparam trim = {trim}", "reset", "op",
+                         "print v(xdut.x) v(vcm) v(vout)"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(text[:start] + control + "\n" + text[end:])
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    values = dict(re.findall(r"(?m)^(v\([\w.]+\)) = (\S+)", done.stdout))
+    if done.returncode or len(values) != 3:
+        raise AssertionError(f"ngspice gave no operating point in {folder} (exit {done.returncode})")
+    x, vcm, vout = (float(values[name]) for name in ("v(xdut.x)", "v(vcm)", "v(vout)"))
+    return x - vcm, vout - vcm
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    if not run.NETLIST.is_file():
+        pytest.fail(f"{run.NETLIST} is missing; run islora schematic first")
+    return run.NETLIST
+
+
+def test_offset_study_latched_seeds_settle_on_y(netlist, tmp_path):
+    with ThreadPoolExecutor(len(LATCHED_SEEDS)) as pool:
+        errors = list(pool.map(lambda seed: operating_point(tmp_path / f"seed{seed}", "tt", seed, 4095, 32)[0],
+                               LATCHED_SEEDS))
+    for seed, error in zip(LATCHED_SEEDS, errors):
+        assert abs(error) < 10e-3, f"seed {seed}: X - Y = {error * 1e3:.1f} mV"
+
+
+@pytest.mark.xfail(reason="islora:miss:integrator_second_state: a fresh operating point at tt lands on a second DC "
+                          "state of the integrator at some codes (code 3841 reads VOUT near a rail)", strict=False)
+def test_fresh_operating_point_at_a_high_code_is_the_linear_one(netlist, tmp_path):
+    _, offset = operating_point(tmp_path, "tt", None, 3841, 31)
+    assert abs(offset) < 0.3

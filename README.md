@@ -13,19 +13,23 @@ On a fresh machine these two commands do all set-up and work:
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds every table, netlist and layout from source, runs `signoff run signoff/integrator.toml`, prints `signoff/pending` and runs the tests |
+| `bash .ci/run` | installs the packages, builds every table, netlist and layout from source, runs `signoff run signoff/integrator.toml`, prints `signoff/pending`, runs the tests, and runs the carry and startup benches once at tt (`make check-benches`) |
 | `make test` | runs the tests (after the first command has made `.venv`) |
 
-`make` alone builds the views and signs them off, once `.venv` exists. The steps can be run one
+`make` alone builds the views and signs them off, once `.venv` exists. signoff is not given the
+schematic netlist of isl_integrator yet, because one carry sample takes 11 to 14 minutes on one core
+and the locked rows ask for 64 of them (signoff/pending, islora:integrator_in_signoff), so CI runs the
+carry and startup benches once at tt outside signoff. The steps can be run one
 at a time:
 
 | step | command | result |
 |---|---|---|
 | gm/ID and mismatch tables | `make tables` | build/tables/CORNER.npz for tt, ss, ff, sf and fs, and build/tables/mismatch_tt.npz and mismatch_ss.npz (A_VT, A_beta) |
-| sizing | `make size` | build/design/opamp.toml, passives.toml, ladder.toml and decoder.toml; the committed copies in design/ are what the views use, and signoff checks that they equal the rebuilt ones |
-| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice, benches/loop.spice and carry.spice |
+| sizing | `make size` | build/design/opamp.toml, passives.toml, ladder.toml, decoder.toml, comparator.toml and csdn.toml; the committed copies in design/ are what the views use, and signoff checks that they equal the rebuilt ones |
+| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator), benches/loop.spice, carry.spice and startup.spice |
 | layout | `make layout` | Magic Tcl in build/layout, GDS in build/gds |
 | sign-off | `make signoff` | `signoff run signoff/integrator.toml` |
+| benches outside signoff | `make check-benches`, or `.venv/bin/python -m islora.measure.run carry --corners ss_hot_fastrc --seeds 30` | the carry and startup benches on the schematic netlist of isl_integrator, at chosen corners and seeds, in build/check or build/studies/csdn |
 
 ## Tools
 
