@@ -11,10 +11,10 @@ import pytest
 from islora import kit
 from islora.measure import loop
 from islora.schematic import testbench, xschem
+from tests.spice_run import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests/cases/loop_opamp.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FREQUENCIES = [10 ** (-1 + step / 40) for step in range(401)]
 
 
@@ -292,16 +292,6 @@ def test_probe_tolerance_at_its_edge(tmp_path, capsys, run, share, passes):
 
 
 # ngspice
-
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert not re.search(r"(?mi)^\s*(error|fatal)\b", log), log
-    return log
 
 
 def stand_in_parameters():

@@ -9,10 +9,10 @@ import pytest
 from islora import kit
 from islora.measure import startup, trim
 from islora.schematic import testbench, xschem
+from tests.spice_run import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests/cases/integrator_standin.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 VCM = 0.9
 
 
@@ -249,16 +249,6 @@ def test_failure_as_signoff_runs_it(tmp_path):
 
 
 # ngspice on the stand-in
-
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert not re.search(r"(?mi)^\s*(error|fatal)\b", log), log
-    return log
 
 
 @pytest.fixture(scope="module")
