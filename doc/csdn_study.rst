@@ -129,19 +129,57 @@ These are second DC states of the whole integrator, with the X loop and the op-a
 their ranges. We don't know yet whether a supply ramp can reach one. The case is kept as a listed miss
 (islora:miss:integrator_second_state) with a test in tests/test_integrator.py.
 
-At ss_hot_fastrc the startup bench reads 0.56 mV of X - Y at the end of both ramps and at VCM in both
-sweep directions. The DC sweep drives the integrator far past its output range at code 4095. Its down
-sweep reads -4.0 and +2.4 mV at the ends, but the up sweep jumps at VCM + 0.58 V to a point with X at
--1.45 V, which is no physical state (islora:miss:startup_sweep_overload).
+Six mismatch samples at tt (tt_mm, seeds 1 to 6, 935 to 1,385 s each with three runs at once)::
+
+    .venv/bin/python -m islora.measure.run carry --corners tt --seeds 6 --jobs 3 --out build/studies/csdn_samples
+
+==================================  ==========  ==========
+figure over the six samples         least       largest
+==================================  ==========  ==========
+DNL 63/64                           -0.41 LSB   -0.32 LSB
+DNL 127/128                         -0.32 LSB   0.11 LSB
+DNL 255/256 to 2047/2048            0.04 LSB    0.24 LSB
+DNL 3839/3840 and 3840/3841         0.09 LSB    0.44 LSB
+DNL 4094/4095                       -0.008 LSB  -0.001 LSB
+trim code                           26          35
+largest offset after the trim       63 mV       198 mV
+largest offset at TRIM = 32         47 mV       368 mV
+==================================  ==========  ==========
+
+The largest offset after the trim sits at codes 63, 2047 or 2048 rather than at 4095, because the trim
+removes the common term exactly at 4095 and the units' own term remains below it, as the plan expected.
+Six samples are too few for a yield, and the locked rows ask for 30 at tt and 30 at ss_hot.
+
+The startup bench, nominal devices (1,118 to 3,856 s each with four runs at once):
+
+=============================  ============  ============  ============  =============
+X - Y                          tt            ss_hot        ff_cold       ss_hot_fastrc
+=============================  ============  ============  ============  =============
+end of the ramp, code 0        -0.21 mV      0.09 mV       -0.81 mV      -0.56 mV
+end of the ramp, code 4095     -0.21 mV      0.09 mV       -0.81 mV      -0.56 mV
+VCM, sweep up                  -0.21 mV      -40.2 mV      -0.81 mV      -0.56 mV
+VCM, sweep down                -0.21 mV      0.09 mV       -0.81 mV      -0.56 mV
+VCM - 0.6 V, sweep up          -2.4 mV       -604 mV       -3.3 mV       -4.0 mV
+VCM - 0.6 V, sweep down        -601 mV       -2.0 mV       -3.3 mV       -4.0 mV
+VCM + 0.6 V, sweep up          1.8 mV        2.3 mV        1.3 mV        -2258 mV
+VCM + 0.6 V, sweep down        1.8 mV        2.3 mV        1.3 mV        2.4 mV
+=============================  ============  ============  ============  =============
+
+Both ramps settle within 0.9 mV at every corner, and ff_cold's sweeps are clean. The other sweeps hold
+isolated points far off their neighbours: at tt the down sweep ends at -601 mV where the up sweep starts at -2.4 mV, at ss_hot the up
+sweep starts at -604 mV and reads -40 mV at VCM with 0.2 mV either side, and at ss_hot_fastrc the up
+sweep jumps at VCM + 0.58 V to a point with X at -1.45 V, below ground. These are no physical states,
+and the CS/DN latch study (studies/csdn_latch) finds the same kind of point in the offset study's
+latched samples, where a res_xhigh_po sits past the pole of the kit model's voltage coefficient. The
+post script takes every point as it is, so the startup and x_tracking figures are void at three
+corners (islora:miss:startup_sweep_overload).
 
 The offset study's latched seeds
 --------------------------------
 
 Seeds 13, 20 and 24 of the tt_mm models put the offset study's X loop on a second solution. On the new
-circuit each of them settles within 1 mV of Y from a fresh operating point at code 4095, and
-tests/test_integrator.py keeps them as cases that must stay within 10 mV. The new error amplifier has a
-low-threshold PMOS pair, whose tail stays 0.2 V under VDD with X anywhere in its range, so the pair can't
-be starved as the study's pfet-free amplifier could.
+circuit each of them settles within the 10 mV that tests/test_integrator.py holds, from a fresh
+operating point at code 4095. The design review gives the mechanism in its row 15.
 
 Bench run time
 --------------
@@ -157,6 +195,6 @@ Not done
 --------
 
 * the reference paper's binary decoding as a study schematic, and its carry runs
-* the carry bench with 30 samples at tt and at ss_hot, and 30 at ss, -40 C, 1.62 V
+* the carry bench with 30 samples at tt and at ss_hot, and 30 at ss, -40 C, 1.62 V (six at tt are above)
 * the trimmed offset over samples, and the comparator's offset in the loop
 * the ladder buffer, which keeps the ladder's legs off the virtual ground
