@@ -123,11 +123,12 @@ wall time of one run           855 s         654 s
 =============================  ============  =============
 
 At tt, code 3841 came out of its fresh operating point with VOUT at 1.79 V, so its DNL and the offset
-of that run (889 mV) are void. A second operating point at the same code gave VOUT at 0.01 V with the
-virtual ground at 1.20 V and X 28 mV below Y, and an earlier sizing gave code 128 with VOUT at -0.41 V.
-These are second DC states of the whole integrator, with the X loop and the op-amp's input both out of
-their ranges. We don't know yet whether a supply ramp can reach one. The case is kept as a listed miss
-(islora:miss:integrator_second_state) with a test in tests/test_integrator.py.
+of that run (889 mV) are void. A second operating point at the same code gave VOUT at 0.01 V, and in
+that solution the P copies' source nodes sit at -28.6 kV. So it is no circuit state but the
+non-physical root of the kit's res_xhigh_po model that the CS/DN latch study found in the offset
+study's latched samples (design review, row 15). ngspice reaches it from a fresh start at some codes,
+and the case is kept as a listed miss (islora:miss:integrator_second_state) with a test in
+tests/test_integrator.py.
 
 Six mismatch samples at tt (tt_mm, seeds 1 to 6, 935 to 1,385 s each with three runs at once)::
 
@@ -170,7 +171,8 @@ isolated points far off their neighbours: at tt the down sweep ends at -601 mV w
 sweep starts at -604 mV and reads -40 mV at VCM with 0.2 mV either side, and at ss_hot_fastrc the up
 sweep jumps at VCM + 0.58 V to a point with X at -1.45 V, below ground. These are no physical states,
 and the CS/DN latch study (studies/csdn_latch) finds the same kind of point in the offset study's
-latched samples, where a res_xhigh_po sits past the pole of the kit model's voltage coefficient. The
+latched samples, where a P-side source resistor's node sits near -99 kV, past the pole of the kit
+model's voltage coefficient. The
 post script takes every point as it is, so the startup and x_tracking figures are void at three
 corners (islora:miss:startup_sweep_overload).
 

@@ -143,7 +143,7 @@ Findings of the review of the changed plan
 
 The CS/DN copy structure and offset studies changed the plan (class-A units, a one-time trim, one
 operating point for the X loop, a class-AB op-amp output), and the changed plan was read once more.
-Row 15 is the second operating point that the offset study found, with the mechanism and the fix.
+Row 15 is the second operating point that the offset study found, with its mechanism and the fix.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +198,17 @@ Row 15 is the second operating point that the offset study found, with the mecha
    * - 15
      - The CS/DN offset study's X loop settled with X 120 mV or more off Y in three of thirty samples.
      - blocks operation
-     - MECHANISM
-     - FIXRUN
+     - Two things were found (CS/DN latch study, studies/csdn_latch). Every latched point is not a
+       circuit state: a P-side source resistor's node sits near -99 kV, past the pole of the kit
+       model's voltage coefficient at about -340 V, where one res_xhigh_po with its MOSFET has a
+       second root. Started from its operating point, the study's X loop also oscillates at about
+       9.7 MHz with X swinging -111 to +46 mV, which no operating point shows. The new X loop has a
+       low-threshold PMOS pair and a series RC on the amplifier's output, and settles at every corner
+       in a step and after the supply ramp. No bench sets .ic or .nodeset.
+     - step and ramp: studies/csdn/xloop.py and the startup bench (doc/csdn_study.rst); the study's
+       seeds 13, 20 and 24 settle within 10 mV (tests/test_integrator.py). Fresh operating points of
+       the whole integrator still land on such non-physical points at some codes and sweep points
+       (islora:miss:integrator_second_state, islora:miss:startup_sweep_overload).
 
 Figures of the plan that the project's runs correct
 ---------------------------------------------------

@@ -43,8 +43,8 @@ def test_offset_study_latched_seeds_settle_on_y(netlist, tmp_path):
         assert abs(error) < 10e-3, f"seed {seed}: X - Y = {error * 1e3:.1f} mV"
 
 
-@pytest.mark.xfail(reason="islora:miss:integrator_second_state: a fresh operating point at tt lands on a second DC "
-                          "state of the integrator at some codes (code 3841 reads VOUT near a rail)", strict=False)
+@pytest.mark.xfail(reason="islora:miss:integrator_second_state: a fresh operating point at tt lands on a non-physical root of "
+                          "the res_xhigh_po model at some codes (code 3841 reads VOUT near a rail)", strict=False)
 def test_fresh_operating_point_at_a_high_code_is_the_linear_one(netlist, tmp_path):
     _, offset = operating_point(tmp_path, "tt", None, 3841, 31)
     assert abs(offset) < 0.3

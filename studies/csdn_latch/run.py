@@ -67,6 +67,8 @@ RAMPED = {
 VIN_SWING_V, VIN_STEP_V = 0.6, 0.01
 # transient from the operating point, with steps short against the X loop's poles above 20 MHz
 FROM_OP_S, FROM_OP_STEP_S = 4e-6, 2e-9
+# an X - Y swing below this is taken as settled, and no period is given for it
+LEAST_SWING_V = 1e-3
 BREAK_STEP_V = 0.01
 
 # The copy of res_xhigh_po holds its voltage term at 10 V and above. No resistor of the block sees more than
@@ -403,11 +405,14 @@ def supply_ramp(seed, code, folder, mode, resistor):
     return result
 
 
-def period(time, values):
-    """Mean period of a waveform from its rising crossings of its own mean, which needs three crossings."""
+def period(time, values, least_swing=LEAST_SWING_V):
+    """Mean period of a waveform from its rising crossings of its own mean, which needs three crossings and a
+    swing of least_swing or more."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     if len(time) != len(values) or len(time) < 3:
         raise LatchStudyError(f"{len(time)} times against {len(values)} values")
+    if np.ptp(values) < least_swing:
+        return None
     level = values - values.mean()
     rising = [time[k] - level[k] * (time[k + 1] - time[k]) / (level[k + 1] - level[k])
               for k in range(len(level) - 1) if level[k] <= 0 < level[k + 1]]
@@ -417,8 +422,9 @@ def period(time, values):
 
 
 def from_op(seed, code, folder, point=POINT):
-    """The held bench left alone after its own operating point. A stable point stays where it is."""
-    text = netlist(seed, code, "held", "kit", point)
+    """The held bench left alone after its own operating point. A stable point stays where it is. The clamped
+    resistor keeps the operating point off the latched solution, and inside the rails it equals the kit's."""
+    text = netlist(seed, code, "held", "clamped", point)
     text += control([f"tran {FROM_OP_STEP_S:g} {FROM_OP_S:g} 0 {FROM_OP_STEP_S:g}", "write from_op.raw v(x) v(y)"])
     (path,) = run(folder, text, ["from_op.raw"])
     plot = raw_plots(path, 1)[0]

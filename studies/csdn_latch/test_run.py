@@ -226,6 +226,13 @@ def test_period_needs_three_crossings():
     assert latch.period(time, np.full(len(time), 0.9)) is None
 
 
+def test_period_needs_a_swing_past_the_limit():
+    time = np.linspace(0, 1e-6, 2001)
+    wave = np.sin(2 * np.pi * 1e7 * time)
+    assert latch.period(time, 0.49e-3 * wave) is None
+    assert latch.period(time, 0.51e-3 * wave) == pytest.approx(1e-7, rel=1e-3)
+
+
 def test_period_fails_on_unequal_lengths():
     with pytest.raises(latch.LatchStudyError, match="3 times against 2 values"):
         latch.period([0, 1, 2], [0, 1])
