@@ -187,7 +187,7 @@ Row 15 is the second operating point that the offset study found, with its mecha
      - Every bench of isl_integrator starts with the trim search, one control-script fragment
        (`islora.measure.trim`). The swing bench discards the first 10 RF C.
      - trim: the carry and startup benches run it first (tests/test_carry.py runs the search on a
-       stand-in and checks the code by hand). Swing bench: open (islora:case_ladder_saturation).
+       stand-in against a hand calculation of the code). Swing bench: open (islora:case_ladder_saturation).
    * - 14
      - The output drive was budgeted at tt. At ss_hot_fastrc with R at 186 kOhm the current into C at
        code 4095 is about 62 uA, and DUMP carries 48 uA.

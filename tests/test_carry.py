@@ -395,7 +395,7 @@ def post_as_signoff(folder):
 
 
 # Each case gives the stand-in's changes, and the trim code and the largest VOUT - VCM with the trim and at the
-# centre code, in mV, worked out by hand. At code 4095 the copies weigh W = (sum of units 0 to 14) + unit15 *
+# centre code, in mV, from a hand calculation. At code 4095 the copies weigh W = (sum of units 0 to 14) + unit15 *
 # (ladder sum) / 256, and one trim step moves VOUT by RF W 3.5 nA.
 PLANTED = {
     # a light ladder MSB makes 128 fall short of 127, and only there; W = 15 + 253.5/256 = 15.990, a step is

@@ -227,7 +227,7 @@ def resistor_by_library(tmp_path_factory):
 
 
 def on_instance(w, l, temp):
-    """res_xhigh_po at tt by the kit's ngspice library, worked by hand.
+    """res_xhigh_po at tt by the kit's ngspice library, as a hand calculation.
 
     That library sets tc1 and tc2 on the body and head instances, with no model card, so they count from
     ngspice's default tnom of 27 C. Its body tc1 is -1.47e-3, where the combined library's card has

@@ -260,7 +260,7 @@ def generated(tmp_path_factory):
         return testbench.write_startup(out)
 
 
-# X - Y = x_offset + x_slope (VIN - VCM) + x_bow (VIN - VCM)^2 in the stand-in, which gives by hand 2 mV at VCM,
+# X - Y = x_offset + x_slope (VIN - VCM) + x_bow (VIN - VCM)^2 in the stand-in, which gives 2 mV at VCM,
 # 2 - 3 - 7.2 = -8.2 mV at VCM - 0.6 V and 2 + 3 - 7.2 = -2.2 mV at VCM + 0.6 V. X follows through 1 us, so at the
 # end of the ramp it lags by 45 mV e^-20, well under 1 nV. The trim case is the carry tests' error current, code 20.
 STAND_IN_CHANGES = {"ierror": 37.3e-9, "offset": 0.025, "x_offset": 2e-3, "x_slope": 5e-3, "x_bow": -20e-3}
