@@ -94,8 +94,10 @@ comparator supply current                                          1.0 uA
 =============================  ==========  ==========  ==========  ===============
 
 Note 1: 27 samples trim to -58.5 mV to +0.1 mV (mean -27 mV). Seeds 13, 20 and 24 give 889, -890
-and -220 mV, with the X loop on its latched solution (X about 120 mV or more off Y) at codes that
-the search visits. x1 clips in 3 samples, so its VOUT figures are clipped and RF times the unit
+and -220 mV, each on a false DC solution in which a res_xhigh_po source resistor sits near 100 kV
+from its rail, past the pole of the kit model's voltage coefficient. With a copy of the resistor
+whose voltage term is clamped at 10 V, the three samples trim to -26.1, -13.6 and -43.3 mV (CS/DN
+latch study, studies/csdn_latch). x1 clips in 3 samples, so its VOUT figures are clipped and RF times the unit
 sum is the figure to use. The trim point's untrimmed figures are estimates over the 27 valid
 samples, taken as the measured residual plus the code's distance from 32 times the measured mean
 step of 55.6 mV, because the direct reading at code 32 clips or sits on the latched solution in
@@ -154,7 +156,7 @@ Not done
 
 The following was not covered by this study:
 
-* the three trim samples on the latched solution were not rerun with a bench that avoids it
+* the X loop oscillates at about 9.6 MHz in a transient from its operating point (CS/DN latch study)
 * no transient of the calibration with C in place, no comparator noise and no settling check
 * no auto-zeroed X amplifier and no replica branch that cancels the term continuously
 * no X array of 64 cells, and no layout of the DAC, comparator or register

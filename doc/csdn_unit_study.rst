@@ -27,8 +27,9 @@ Every bench contains the input resistor R as drawn by `islora size passives` (tw
 segments, 1.41 by 85.05 um), Y at VCM, and a five-transistor error amplifier (nfet_01v8 pair
 10/4 um, pfet_01v8 load 4/8 um, 2 uA tail) that forces X = Y. Sixteen unit copies follow, each with
 its output held at VCM by its own voltage source, so the bench reads every unit current. A damping
-branch of 25 kOhm in series with 2 pF from X to Y keeps the X loop stable, and 50 fF at X and 60 fF
-on each gate line stand for wiring (estimates). Tail, bias and follower currents come from ideal
+branch of 25 kOhm in series with 2 pF from X to Y was added for the X loop, but a transient from the
+operating point oscillates at about 9.6 MHz (CS/DN latch study, studies/csdn_latch), and 50 fF at X
+and 60 fF on each gate line stand for wiring (estimates). Tail, bias and follower currents come from ideal
 sources.
 
 Each design point runs nominally at tt and ss_hot_fastrc, and with the tt_mm models at seeds 1 to
