@@ -151,30 +151,135 @@ The largest offset after the trim sits at codes 63, 2047 or 2048 rather than at 
 removes the common term exactly at 4095 and the units' own term remains below it, as the plan expected.
 Six samples are too few for a yield, and the locked rows ask for 30 at tt and 30 at ss_hot.
 
-The startup bench, nominal devices (1,118 to 3,856 s each with four runs at once):
+The startup sweep
+-----------------
+
+The first startup bench swept VIN with two ngspice DC sweeps, up and then down, meant to show a second
+state as hysteresis. ngspice did not carry the circuit from one point of a sweep to the next. In a DC
+sweep of VIN at code 4095 at tt in 0.5 mV steps, every point fell back to a fresh operating point with
+dynamic gmin stepping, and the op-amp alone in a follower did the same in 1 mV steps, even with
+itl2 = 1000 (probes on the current netlists, not kept as benches). So the two directions computed the same
+points: both read -0.21 mV at VCM at tt. The points that sat far off their neighbours (-601 mV at
+VCM - 0.6 V at tt, -604 mV and -40 mV at ss_hot, X at -1.45 V at ss_hot_fastrc) were fresh operating
+points that fell on the resistor model's non-physical roots (design review, row 15). Each of the 242
+sweep points cost a fresh operating point of about 1,500 Newton iterations, which is why one run took
+19 to 64 minutes.
+
+The bench now sweeps in a transient, where each time point starts from the one before, as the circuit
+does. After the trim search it runs two transients from a supply ramp of 20 us: one at code 0 that ends
+at 40 us, and one at code 4095 that goes on in the same run. In that one, VIN moves from VCM to
+VCM - 0.6 V in 25 us, holds for 5 us, rises to VCM + 0.6 V in 50 us, holds, and falls back to
+VCM - 0.6 V and holds. X - Y is read at the end of each ramp, where VIN crosses VCM in either
+direction, and at the ends of the swing. The post script holds every written net inside the supply
+with 0.5 V to spare, and voids a run that leaves it (next section). Nominal devices, 104 to 140 s each
+with four runs at once::
+
+    .venv/bin/python -m islora.measure.run startup --corners tt ss_hot ff_cold ss_hot_fastrc --jobs 4 --out build/studies/startup_tran
 
 =============================  ============  ============  ============  =============
 X - Y                          tt            ss_hot        ff_cold       ss_hot_fastrc
 =============================  ============  ============  ============  =============
-end of the ramp, code 0        -0.21 mV      0.09 mV       -0.81 mV      -0.56 mV
-end of the ramp, code 4095     -0.21 mV      0.09 mV       -0.81 mV      -0.56 mV
-VCM, sweep up                  -0.21 mV      -40.2 mV      -0.81 mV      -0.56 mV
-VCM, sweep down                -0.21 mV      0.09 mV       -0.81 mV      -0.56 mV
-VCM - 0.6 V, sweep up          -2.4 mV       -604 mV       -3.3 mV       -4.0 mV
-VCM - 0.6 V, sweep down        -601 mV       -2.0 mV       -3.3 mV       -4.0 mV
-VCM + 0.6 V, sweep up          1.8 mV        2.3 mV        1.3 mV        -2258 mV
-VCM + 0.6 V, sweep down        1.8 mV        2.3 mV        1.3 mV        2.4 mV
+end of the ramp, code 0        void          0.09 mV       -0.81 mV      -0.56 mV
+end of the ramp, code 4095     void          0.09 mV       -0.81 mV      -0.56 mV
+VCM, VIN rising                void          0.14 mV       -0.78 mV      -0.51 mV
+VCM, VIN falling               void          0.03 mV       -0.84 mV      -0.60 mV
+VCM - 0.6 V, before the rise   void          -2.05 mV      -3.29 mV      -4.00 mV
+VCM + 0.6 V, end of the rise   void          2.47 mV       1.30 mV       2.60 mV
+VCM + 0.6 V, after the hold    void          2.30 mV       1.25 mV       2.44 mV
+VCM - 0.6 V, end of the fall   void          -2.05 mV      -3.29 mV      -4.00 mV
+x_error_mv (row max 10)        void          0.14 mV       0.84 mV       0.60 mV
+x_error_peak_mv (row max 6)    void          2.47 mV       3.29 mV       4.00 mV
 =============================  ============  ============  ============  =============
 
-Both ramps settle within 0.9 mV at every corner, and ff_cold's sweeps are clean. The other sweeps hold
-isolated points far off their neighbours: at tt the down sweep ends at -601 mV where the up sweep starts at -2.4 mV, at ss_hot the up
-sweep starts at -604 mV and reads -40 mV at VCM with 0.2 mV either side, and at ss_hot_fastrc the up
-sweep jumps at VCM + 0.58 V to a point with X at -1.45 V, below ground. These are no physical states,
-and the CS/DN latch study (studies/csdn_latch) finds the same kind of point in the offset study's
-latched samples, where a P-side source resistor's node sits near -99 kV, past the pole of the kit
-model's voltage coefficient. The
-post script takes every point as it is, so the startup and x_tracking figures are void at three
-corners (islora:miss:startup_sweep_overload).
+The readings of the two directions now differ by the loop's lag, 0.06 to 0.11 mV at a slope of
+24 V/ms. In a first, slower version of the sweep at tt, steps of 50 ns and of 0.5 us gave the same
+readings to 0.01 mV. Three corners are within the startup and x_tracking rows. The tt run is void:
+its op-amp's compensation node went to -71 V. The same deck at tt with Rc, Rz and Rd as ideal
+resistors of their tt values (9.5, 80.4 and 25.1 kOhm) reads 0.25 mV for x_error_mv and 2.41 mV for
+x_error_peak_mv, in 100 s.
+
+The resistor model's root in a transient
+----------------------------------------
+
+The kit's res_xhigh_po body is R(V) = rbody (1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2)) with bp2 =
+-0.1228, bq2 = 1.304 and Efac near 1/leff. It crosses zero at V = 7.0/Efac (46.6 V for Rc, 1.41 by
+6.4 um, rbody 9.4 kOhm) and beyond that tends to -0.160 rbody Efac abs(V), so the current tends to a
+constant of the wrong sign, I = 1/(0.160 rbody Efac) (4.4 mA for Rc). In a trapezoidal step of length
+h a capacitor acts as a conductance 2C/h, so a node with only R and C on it has a second root of the
+step's equations at abs(dV) = I h / (2C), and that root lies past the zero of R whenever h > 2.2 R C.
+Rc Cc is 8.7 ns in the op-amp (Cc 0.92 pF), Rz Cz about 10 ns and Rd Cd 50 ns in the CS/DN, against
+steps of up to 0.5 us. Newton takes the wrong root now and then, and from there the resistor feeds the
+capacitor a steady current:
+
+* tt, the bench as committed: at 150.756 us, as VIN falls through VCM and the op-amp leaves its clip,
+  the op-amp's nc jumps from 0.08 V to -71.3 V in one step and runs on to -135 kV by 180 us, while
+  X - Y swings by up to 184 mV and settles again.
+* tt with 1 us steps: the CS/DN's ez (Rz, Cz) reaches 1.58 MV, and X latches 818 mV above Y.
+* tt with 0.25 us steps: the code-0 ramp jumps at 12.17 us, nc from 0.74 V to 387 V in a step of
+  0.144 us. There 2C/h is 12.8 uS and R(387 V) is -77 kOhm, so the resistor carries 5.0 mA and the
+  root sits at 394 V, as the hand calculation above gives. With Gear integration the same ramp jumps
+  at 12.56 us, nc to 90 V.
+
+No time step that keeps the runs short avoids it: below 2.2 R C (under 20 ns) the two transients
+would need some 11,000 steps or more, several times the run. The remedy is in the circuit: Rc, Rz and Rd
+drawn as MOSFETs in triode, which have no such root. A shunt across the capacitor would remove the root
+only with a conductance near the resistor's own (I over 7.0/Efac, 94 uS for Rc), which undoes the network. Until then the post script voids such a run, the case is a listed miss
+(islora:miss:rc_false_root), and make check-benches counts a voided startup run at tt as that miss,
+while any other failure still fails.
+
+The binary decoding
+-------------------
+
+isl_csdn_binary is the study cell of the reference paper's decoding: the same core, units and ladder as
+isl_csdn, with D[11:8] bit b switching a group of 2^(b-8) units between OUT and DUMP and unit 0 always
+on the ladder, so its full scale is the pointer decoder's. Its decoder keeps the pointer decoder's ports
+(four inverters for each grouped unit, and the constant selects from inverters with their input on a
+rail), and tests/test_csdn_binary.py checks every unit's switch gates in one operating point. It is
+never signed off. The benches run on it through::
+
+    .venv/bin/python -m islora.measure.run carry --corners tt ss_hot --csdn binary --out build/studies/binary
+
+`islora size csdn` predicts the DNL sigma at each MSB carry from the unit gain sigma. The pointer
+decoder moves the unit that fed the ladder whole to OUT, so its step carries only that unit's error
+(0.007 LSB); the binary decoding switches the groups whose bits change, 256 LSB of each unit's error
+over the root of their number and 255/256 of unit 0 (design/csdn.toml):
+
+==============  ===========  ===========  ===========  =============
+DNL sigma       tt           ss_hot       ff_cold      ss_hot_fastrc
+==============  ===========  ===========  ===========  =============
+255/256         2.51 LSB     2.49 LSB     2.52 LSB     2.47 LSB
+511/512         3.55 LSB     3.53 LSB     3.57 LSB     3.50 LSB
+1023/1024       5.02 LSB     5.00 LSB     5.05 LSB     4.94 LSB
+2047/2048       7.10 LSB     7.07 LSB     7.15 LSB     6.99 LSB
+==============  ===========  ===========  ===========  =============
+
+At 7.1 LSB sigma the binary decoding would leave 2047/2048 below -1 LSB in about 44 % of dies, which is
+the plan's reason for the pointer decoder, here as a prediction; the carry runs on the binary cell are
+to measure it.
+
+Nominal carry runs on the binary cell (the command above; 554 s at tt and 416 s at ss_hot, made with
+the bench's earlier form, which took each offset from an operating point of its own, and read with
+that form's post script):
+
+=============================  ============  ============
+figure                         tt            ss_hot
+=============================  ============  ============
+trim code                      31            31
+DNL 63/64                      -0.33 LSB     -0.20 LSB
+DNL 127/128                    -0.22 LSB     -0.13 LSB
+DNL 255/256                    0.05 LSB      void
+DNL 511/512                    0.07 LSB      0.17 LSB
+DNL 1023/1024                  0.10 LSB      0.20 LSB
+DNL 2047/2048                  0.16 LSB      0.26 LSB
+DNL 3839/3840                  0.27 LSB      0.36 LSB
+DNL 3840/3841                  0.22 LSB      0.06 LSB
+largest offset after the trim  28 mV         void
+=============================  ============  ============
+
+At ss_hot, code 255 came out with VOUT 1.77 V above VCM, 0.96 V above the supply, from both of its
+fresh operating points: the same non-physical root as code 3841 at tt on the pointer cell, so its DNL and the run's
+offset are void. Without mismatch every unit is alike, so the two decodings give the same nominal
+steps and these runs cannot show the binary decoding's carry error; only samples can.
 
 The offset study's latched seeds
 --------------------------------
@@ -186,17 +291,23 @@ operating point at code 4095. The design review gives the mechanism in its row 1
 Bench run time
 --------------
 
-One carry sample takes 11 to 14 minutes on one core, and one startup sample longer. Each of the carry
-bench's 69 analyses starts from a fresh operating point, and ngspice's rusage on one of them at tt
-counted 1,458 Newton iterations, most of them in gmin stepping, and 9.1 s of device load for the
-block's 900 devices. The locked rows ask for 64 carry samples
-and the project rows for 34 startup runs, so the netlist is not yet given to signoff; make check-benches
-runs one nominal carry and one startup run at tt in CI instead.
+One carry sample took 11 to 14 minutes on one core. Each of the carry bench's 69 analyses started from
+a fresh operating point, and ngspice's rusage on one of them at tt counted 1,458 Newton iterations,
+most of them in gmin stepping, and 9.1 s of device load for the block's 900 devices. The bench now
+takes each code's offset from the operating point that its AC run solves anyway (.option keepopinfo
+keeps it as a plot of its own), so a sample needs 48 fresh operating points, and a code's gain and
+offset come from one solution. Probes with
+`option` settings (noopiter, gminsteps, gminfactor, itl2, source stepping alone) gave 1,300 to 1,900
+iterations each; nothing shorter was found. One startup sample now takes 104 to 140 s, about 45 s of it
+the six operating points of the trim search. The locked rows ask for 64 carry samples and the project
+rows for 34 startup runs, which at these times is about 18 hours and 1 hour of CPU, against CI's hour
+on two cores, so the netlist is not yet given to signoff; make check-benches runs one nominal carry
+and one startup run at tt in CI instead.
 
 Not done
 --------
 
-* the reference paper's binary decoding as a study schematic, and its carry runs
+* the carry bench on the binary decoding with 30 samples at tt and ss_hot
 * the carry bench with 30 samples at tt and at ss_hot, and 30 at ss, -40 C, 1.62 V (six at tt are above)
 * the trimmed offset over samples, and the comparator's offset in the loop
 * the ladder buffer, which keeps the ladder's legs off the virtual ground

@@ -207,8 +207,24 @@ Row 15 is the second operating point that the offset study found, with its mecha
        in a step and after the supply ramp. No bench sets .ic or .nodeset.
      - step and ramp: studies/csdn/xloop.py and the startup bench (doc/csdn_study.rst); the study's
        seeds 13, 20 and 24 settle within 10 mV (tests/test_integrator.py). Fresh operating points of
-       the whole integrator still land on such non-physical points at some codes and sweep points
-       (islora:miss:integrator_second_state, islora:miss:startup_sweep_overload).
+       the whole integrator still land on such non-physical points at some codes
+       (islora:miss:integrator_second_state). The startup bench's DC sweeps met them at isolated
+       points because ngspice solved every sweep point afresh; the sweep is now a transient (row 16).
+   * - 16
+     - In a transient, a res_xhigh_po in series with a capacitor has a second root of each step's
+       equations, kilovolts away, whenever the step exceeds about 2.2 R C: past 7.0/Efac volts the
+       kit model's body resistance turns negative and its current tends to a constant of the wrong
+       sign, which the capacitor's companion conductance 2C/h balances. Rc Cc (8.7 ns), Rz Cz (about
+       10 ns) and Rd Cd (50 ns) against steps of up to 0.5 us. At tt the startup run's op-amp node nc
+       jumped to -71 V and ran to -135 kV.
+     - voids transient benches (startup now, swing and step later)
+     - Rc, Rz and Rd as MOSFETs in triode, which have no such root (a shunt would need about the
+       resistor's own conductance to remove it); until then the startup post script voids a run
+       with a net more than 0.5 V outside the supply.
+     - open (islora:miss:rc_false_root): the startup bench at tt is void, and with ideal resistors for
+       Rc, Rz and Rd the same deck reads 0.25 mV (CS/DN study, "The resistor model's root in a
+       transient"); tests/test_startup.py plants a net at -28.6 kV on the stand-in, and
+       tests/test_integrator.py keeps the supply ramp at tt that lands on the root as an xfail.
 
 Figures of the plan that the project's runs correct
 ---------------------------------------------------

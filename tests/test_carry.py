@@ -29,6 +29,8 @@ def write_gain(folder, code, gain, phase_deg=0.0, vin=1.0):
 def write_operating_point(folder, code, vout, vcm=0.9, trimmed=True):
     text = f" vdd v(vout) v(vcm)\n 1.8e+00 {vout:.12e} {vcm:.12e}\n"
     (Path(folder) / carry.operating_point_file(code, trimmed)).write_text(text)
+    if trimmed:
+        (Path(folder) / carry.plot_file(code)).write_text(carry.AC_OPERATING_POINT + "\n")
 
 
 def write_trim(folder, text="trim_code 20"):
@@ -206,6 +208,21 @@ def test_missing_operating_point_of_any_code_fails(tmp_path, capsys, code, trimm
     (tmp_path / carry.operating_point_file(code, trimmed)).unlink()
     failed(tmp_path, capsys, carry.operating_point_file(code, trimmed),
            f"there is no operating point at code {code} {state}")
+
+
+@pytest.mark.parametrize("code", [63, 3841, 4095])
+def test_missing_plot_name_of_an_offset_fails(tmp_path, capsys, code):
+    write_all(tmp_path)
+    (tmp_path / carry.plot_file(code)).unlink()
+    failed(tmp_path, capsys, carry.plot_file(code), "the plot that", "is not known")
+
+
+@pytest.mark.parametrize("name", ["op7", "AC Analysis", "Operating Point", ""])
+def test_offset_from_another_plot_fails(tmp_path, capsys, name):
+    # setplot previous fell on some other plot, as it would if the AC run kept no operating point
+    write_all(tmp_path)
+    (tmp_path / carry.plot_file(1024)).write_text(name + "\n")
+    failed(tmp_path, capsys, carry.operating_point_file(1024), f"was written from the plot '{name}'")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -493,9 +510,12 @@ def test_bench_suits_signoff(generated):
         "Xdut VDD VSS " + " ".join(port.lower() for port in PORTS[2:]) + " isl_integrator"]
     assert re.findall(r"(?im)^\.lib .*$", text) == [".lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt"]
     assert re.findall(r"(?im)^\.include .*$", text) == [f".include {testbench.INTEGRATOR_NETLIST}"]
-    assert not re.search(r"(?im)^\s*(\.temp|\.option|setseed|mc_source)\b", text)
+    assert not re.search(r"(?im)^\s*(\.temp|setseed|mc_source)\b", text)
+    assert re.findall(r"(?im)^\s*\.option.*$", text) == [".option keepopinfo"]
     assert not re.search(r"(?m)^[^*].*/(opt|home|tmp|work)/", text)
     assert not re.search(r"(?im)^\s*\.(ic|nodeset)\b|\buic\b", text)
+    # each trimmed code's offset is written from its AC run's own operating point
+    assert len(re.findall(r"(?m)^setplot previous$", text)) == len(carry.CODES)
     assert [int(code) for code in re.findall(r"(?m)^alterparam code = (\d+)$", text)] == [
         trim.SEARCH_CODE, *carry.CODES, *carry.CODES]
     assert re.findall(r"(?m)^\s*alterparam trim = (\S+)$", text) == ["$trim_trial", "$trim_found", str(trim.CENTRE)]

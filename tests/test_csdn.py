@@ -597,3 +597,26 @@ def test_samples_see_the_input_resistance(physical, offsets_at_tt):
     predicted, _ = offsets_at_tt
     for sample in physical:
         assert -sample["x_offset"] / sample["into_x"] == pytest.approx(predicted["r_input_ohm"], rel=0.01)
+
+
+# DNL sigma at the MSB carries for both decodings
+
+@pytest.mark.parametrize("carry, switched", [(255, 1), (511, 3), (1023, 7), (2047, 15)])
+def test_binary_carry_sigma_by_hand(carry, switched):
+    # 1 % per unit: 2.56 LSB per unit, over the units that switch and 255/256 of unit 0
+    wanted = 2.56 * math.sqrt(switched + (255 / 256) ** 2)
+    assert csdn.carry_dnl_sigma(0.01, carry, "binary") == pytest.approx(wanted, rel=1e-12)
+    assert csdn.carry_dnl_sigma(0.01, carry, "pointer") == pytest.approx(0.01, rel=1e-12)
+
+
+def test_binary_carry_sigma_at_2047_is_four_units_wide():
+    # 8 units on, 7 off and unit 0 off the ladder: sigma 256 x 1 % x sqrt(15.99), near 10.2 LSB
+    assert csdn.carry_dnl_sigma(0.01, 2047, "binary") == pytest.approx(10.237, abs=1e-3)
+
+
+@pytest.mark.parametrize("carry, decoding, message", [(256, "binary", "not an MSB carry"),
+                                                      (4095, "pointer", "not an MSB carry"),
+                                                      (255, "thermometer", "no decoding")])
+def test_carry_sigma_refuses_what_is_not_a_carry(carry, decoding, message):
+    with pytest.raises(csdn.CsdnError, match=message):
+        csdn.carry_dnl_sigma(0.01, carry, decoding)

@@ -85,6 +85,39 @@ def test_switch_model_agrees_with_pointer_rule_at_every_code():
         assert {net: values[net] for net in decoder.OUTPUTS} == rule_of(decoder.pointer_rule(code)), code
 
 
+# the reference paper's binary decoding (study cell isl_csdn_binary)
+
+def test_binary_rule_by_hand():
+    # D[11:8] = 0101: bits 8 and 10 set, so units 1 and 4 to 7 to OUT, 2, 3 and 8 to 15 to DUMP, 0 to the ladder
+    levels = decoder.binary_rule(0b0101)
+    assert [unit for unit in range(16) if levels[f"OUT{unit}"]] == [1, 4, 5, 6, 7]
+    assert [unit for unit in range(16) if levels[f"DUMP{unit}"]] == [2, 3] + list(range(8, 16))
+    assert [unit for unit in range(16) if levels[f"LAD{unit}"]] == [0]
+    # the full scale is the pointer decoder's: 15 units on OUT and one on the ladder at every code 15
+    assert sum(decoder.binary_rule(15)[f"OUT{unit}"] for unit in range(16)) == 15
+    for code in CODES:
+        levels = decoder.binary_rule(code)
+        assert sum(levels[f"OUT{unit}"] for unit in range(16)) == code
+        for unit in range(16):
+            assert levels[f"OUT{unit}"] + levels[f"LAD{unit}"] + levels[f"DUMP{unit}"] == 1
+            assert levels[f"OUTB{unit}"] == 1 - levels[f"OUT{unit}"]
+
+
+def test_switch_model_agrees_with_binary_rule_at_every_code():
+    devices = decoder.binary_decoder_devices()
+    assert not decoder.check_structure(devices)
+    for code in CODES:
+        values = decoder.evaluate(devices, decoder.code_inputs(code))
+        assert {net: values[net] for net in decoder.OUTPUTS} == rule_of(decoder.binary_rule(code)), code
+
+
+def test_binary_decoding_differs_from_the_pointer_at_a_carry():
+    # at 8 (D11 alone) the pointer sends units 0 to 7 to OUT, the binary decoding units 8 to 15
+    pointer, binary = decoder.pointer_rule(8), decoder.binary_rule(8)
+    assert [unit for unit in range(16) if pointer[f"OUT{unit}"]] == list(range(8))
+    assert [unit for unit in range(16) if binary[f"OUT{unit}"]] == list(range(8, 16))
+
+
 # garbled gate lists
 
 def test_every_missing_device_is_caught():

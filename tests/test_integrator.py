@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from islora.measure import run
+from islora.measure import run, startup
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # seeds of the CS/DN offset study whose X loop settled 120 mV or more off Y
@@ -48,3 +48,24 @@ def test_offset_study_latched_seeds_settle_on_y(netlist, tmp_path):
 def test_fresh_operating_point_at_a_high_code_is_the_linear_one(netlist, tmp_path):
     _, offset = operating_point(tmp_path, "tt", None, 3841, 31)
     assert abs(offset) < 0.3
+
+
+@pytest.mark.xfail(reason="islora:miss:rc_false_root: in a transient the op-amp's Rc with Cc has a second root of "
+                          "each step's equations past the zero of the res_xhigh_po model's body resistance, and the "
+                          "supply ramp at tt with 0.25 us steps lands on it (nc near 387 V at 12.2 us)", strict=True,
+                   raises=startup.StartupError)
+def test_supply_ramp_stays_inside_the_supply(netlist, tmp_path):
+    # the startup deck's code-0 supply ramp alone, with the trim code and the steps of the run that showed the root
+    text = run.deck("startup", "tt")
+    start, end = text.index(".control"), text.index(".endc")
+    columns = " ".join(startup.HEADER[1:])
+    control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "alterparam code = 0",
+                         "alterparam trim = 31", "reset", f"tran 0.25u {startup.RAMP_STOP_S * 1e6:g}u",
+                         f"wrdata {startup.run_file(0)} {columns}"])
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "deck.spice").write_text(text[:start] + control + "\n" + text[end:])
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    rows = startup.read(tmp_path / startup.run_file(0))
+    assert rows[-1]["time"] == pytest.approx(startup.RAMP_STOP_S)

@@ -50,3 +50,92 @@ def test_deck_without_models_line_fails(tmp_path):
 def test_unknown_bench_is_refused(capsys):
     with pytest.raises(SystemExit):
         run.main(["ac"])
+
+
+PENDING = """# open items
+islora:miss:example   a listed weakness
+islora:other          something else
+"""
+
+
+def test_listed_key_is_a_whole_first_word(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    assert run.listed("islora:miss:example", pending)
+    assert not run.listed("islora:miss:exam", pending)
+    assert not run.listed("a", pending)
+    assert not run.listed("islora:miss:example", tmp_path / "missing")
+
+
+def result(ngspice=0, post=0, error=""):
+    return {"ngspice_exit": ngspice, "post_exit": post, "error": error}
+
+
+VOIDED = f"startup bench: x.txt: v(xdut.xopamp.nc) reads -71.27 V ..., so the run fell on a {run.VOID} and is void"
+
+
+@pytest.mark.parametrize("outcome, miss, wanted", [
+    (result(), None, "passed"),
+    (result(), "islora:miss:example", "passed"),
+    (result(post=1, error=VOIDED), None, "failed"),
+    (result(post=1, error=VOIDED), "islora:miss:example", "miss"),
+    (result(post=1, error="startup bench: x.txt is missing"), "islora:miss:example", "failed"),
+    (result(ngspice=1, post=1, error=VOIDED), "islora:miss:example", "failed"),
+])
+def test_verdict(outcome, miss, wanted):
+    assert run.verdict(outcome, miss) == wanted
+
+
+def test_unlisted_miss_is_refused(tmp_path, monkeypatch, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    monkeypatch.setattr(run, "PENDING", pending)
+    monkeypatch.setattr(run, "NETLIST", tmp_path)
+    assert run.main(["startup", "--listed-miss", "islora:miss:nothing"]) == 2
+    assert "is not a row of" in capsys.readouterr().err
+
+
+def test_void_words_are_the_startup_scripts():
+    from islora.measure import startup
+    assert startup.VOID == run.VOID
+
+
+INTEGRATOR = """** generated
+.subckt isl_integrator VDD VSS X
+xopamp VCM vg VOUT VDD VSS IBIAS isl_opamp
+xcsdn VDD VSS x VCM vg DUMP isl_csdn
+.ends
+.subckt isl_csdn VDD VSS X
+.ends
+"""
+BINARY = """** generated
+.subckt isl_csdn_binary VDD VSS X
+.ends
+"""
+
+
+def test_binary_netlist_puts_the_study_cell_in_xcsdn(tmp_path):
+    (tmp_path / "i.spice").write_text(INTEGRATOR)
+    (tmp_path / "b.spice").write_text(BINARY)
+    text = run.binary_netlist(tmp_path / "i.spice", tmp_path / "b.spice")
+    assert "xcsdn VDD VSS x VCM vg DUMP isl_csdn_binary\n" in text
+    assert text.count(".subckt isl_csdn_binary ") == 1
+    assert "xopamp VCM vg VOUT VDD VSS IBIAS isl_opamp" in text
+
+
+@pytest.mark.parametrize("integrator, binary, message", [
+    (INTEGRATOR.replace("xcsdn", "xother"), BINARY, "no single xcsdn instance"),
+    (INTEGRATOR, BINARY.replace("isl_csdn_binary", "isl_other"), "does not define isl_csdn_binary"),
+    (None, BINARY, "missing"),
+])
+def test_binary_netlist_refuses_what_it_cannot_replace(tmp_path, integrator, binary, message):
+    if integrator is not None:
+        (tmp_path / "i.spice").write_text(integrator)
+    (tmp_path / "b.spice").write_text(binary)
+    with pytest.raises(run.RunError, match=message):
+        run.binary_netlist(tmp_path / "i.spice", tmp_path / "b.spice")
+
+
+def test_deck_includes_the_given_netlist(tmp_path):
+    text = run.deck("carry", "tt", benches=bench(tmp_path, DECK), netlist=tmp_path / "study.spice")
+    assert f".include {tmp_path / 'study.spice'}" in text.split("\n")

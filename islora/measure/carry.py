@@ -1,9 +1,11 @@
 """Post script of the carry bench: DNL at the carries and the output offset over every code.
 
 The bench holds one isl_integrator, runs the trim search, and then steps its code with alterparam and reset, so every
-code sees the same mismatch sample and the same trim code. Each code gets an operating point, for VOUT - VCM, and an
-AC run at 100 Hz, from which we take the gain G = |vout/vin|. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1.
-The operating points are then taken once more at the centre trim code for the untrimmed offset.
+code sees the same mismatch sample and the same trim code. Each code gets an AC run at 100 Hz, from which we take the
+gain G = |vout/vin|, and the deck's .option keepopinfo keeps that run's own operating point as a plot of its own, from
+which we take VOUT - VCM. So the gain and the offset of a code come from one operating point, and each code costs one
+fresh operating point rather than two. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1. The operating points are
+then taken once more at the centre trim code for the untrimmed offset.
 """
 
 import math
@@ -35,14 +37,24 @@ def operating_point_file(code, trimmed=True):
     return f"carry_op{code}.txt" if trimmed else f"carry_untrimmed_op{code}.txt"
 
 
+def plot_file(code):
+    return f"carry_op{code}_plot.txt"
+
+
+# the name ngspice gives the plot that .option keepopinfo keeps beside an AC run
+AC_OPERATING_POINT = "AC Operating Point"
+
+
 def control():
     """The deck's .control block: the trim search, every code with the found trim code, then at the centre code."""
     sweep = f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}"
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(), "",
-             "* codes with the trim"]
+    lines = ["* every AC run keeps its own operating point as the plot before it", ".option keepopinfo",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(), "",
+             "* codes with the trim: the gain from the AC run, then the offset from its operating point"]
     for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op", f"wrdata {operating_point_file(code)} v(vout) v(vcm)",
-                  sweep, f"wrdata {gain_file(code)} v(vout) v(vin)", ""]
+        lines += [f"alterparam code = {code}", "reset", sweep, f"wrdata {gain_file(code)} v(vout) v(vin)",
+                  "setplot previous", f"echo $curplotname > {plot_file(code)}",
+                  f"wrdata {operating_point_file(code)} v(vout) v(vcm)", ""]
     lines += ["* codes at the centre trim code", f"alterparam trim = {trim.CENTRE}"]
     for code in CODES:
         lines += [f"alterparam code = {code}", "reset", "op",
@@ -96,6 +108,14 @@ def offset(folder, code, trimmed=True):
     if not path.is_file():
         state = "with the trim" if trimmed else "at the centre trim code"
         raise CarryError(f"{path} is missing, so there is no operating point at code {code} {state}")
+    if trimmed:
+        plot = Path(folder) / plot_file(code)
+        if not plot.is_file():
+            raise CarryError(f"{plot} is missing, so the plot that {path.name} was written from is not known")
+        name = plot.read_text().strip()
+        if name != AC_OPERATING_POINT:
+            raise CarryError(f"{path.name} was written from the plot '{name}', not from the AC run's operating point "
+                             f"('{AC_OPERATING_POINT}')")
     _, vout, vcm = read(path, OPERATING_POINT_HEADER)
     return vout - vcm
 

@@ -4,6 +4,10 @@ Each run gets its own folder with the bench deck, the corner's model section fro
 signoff writes it), `.option seed` for a mismatch sample, and the netlist of build/netlist included by its full
 path. ngspice runs the deck with one thread, then the bench's post script reads the folder, and the figures of
 every run go to summary.json beside the runs.
+
+A known weakness can be named with --listed-miss: a run whose post script voids it for a non-physical root of the
+models then counts as that miss of signoff/pending, which must list it, and not as a failure. Any other failure,
+an ngspice error among them, still fails.
 """
 
 import argparse
@@ -21,15 +25,33 @@ from ..kit import CORNERS, kit
 ROOT = Path(__file__).resolve().parents[2]
 
 NETLIST = ROOT / "build/netlist/isl_integrator.spice"
+BINARY_NETLIST = ROOT / "build/netlist/isl_csdn_binary.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+PENDING = ROOT / "signoff/pending"
+# the words of a post script that voids a run for a state no physical circuit reaches
+VOID = "non-physical root of the models"
 
 
 class RunError(RuntimeError):
     pass
 
 
-def deck(bench, corner_name, seed=None, benches=ROOT / "benches"):
+def binary_netlist(integrator=NETLIST, binary=BINARY_NETLIST):
+    """isl_integrator's netlist with the study cell isl_csdn_binary in the place of isl_csdn, for the decoder study."""
+    for path in (integrator, binary):
+        if not Path(path).is_file():
+            raise RunError(f"{path} is missing; run islora schematic first")
+    text, count = re.subn(r"(?m)^(xcsdn [^\n]*) isl_csdn$", r"\1 isl_csdn_binary", Path(integrator).read_text())
+    if count != 1:
+        raise RunError(f"{integrator} has no single xcsdn instance of isl_csdn to replace")
+    cell = Path(binary).read_text()
+    if not re.search(r"(?m)^\.subckt isl_csdn_binary ", cell):
+        raise RunError(f"{binary} does not define isl_csdn_binary")
+    return text.rstrip("\n") + "\n\n" + cell
+
+
+def deck(bench, corner_name, seed=None, benches=ROOT / "benches", netlist=NETLIST):
     """The bench deck with the corner's models, the seed and the netlist's full path."""
     path = Path(benches) / f"{bench}.spice"
     if not path.is_file():
@@ -46,7 +68,7 @@ def deck(bench, corner_name, seed=None, benches=ROOT / "benches"):
         if line.startswith(".lib "):
             lines.append(header.rstrip())
         elif line.startswith(".include ") and "isl_integrator.spice" in line:
-            lines.append(f".include {NETLIST}")
+            lines.append(f".include {netlist}")
         elif re.fullmatch(r"\.param vdd=\S+", line.strip()):
             continue
         else:
@@ -54,14 +76,14 @@ def deck(bench, corner_name, seed=None, benches=ROOT / "benches"):
     return "\n".join(lines)
 
 
-def run(bench, corner_name, seed, out):
+def run(bench, corner_name, seed, out, netlist=NETLIST):
     label = corner_name if seed is None else f"{corner_name}_seed{seed:02d}"
     folder = out / bench / label
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck(bench, corner_name, seed))
+    (folder / "deck.spice").write_text(deck(bench, corner_name, seed, netlist=netlist))
     started = time.time()
     with (folder / "run.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -77,6 +99,24 @@ def run(bench, corner_name, seed, out):
     return result
 
 
+def listed(key, pending=PENDING):
+    """Whether signoff/pending has a row for key."""
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except OSError:
+        return False
+    return any(line.split()[:1] == [key] for line in lines)
+
+
+def verdict(result, miss=None):
+    """'passed', 'failed', or 'miss' for a run that the listed miss covers."""
+    if result["ngspice_exit"]:
+        return "failed"
+    if result["post_exit"]:
+        return "miss" if miss and VOID in result.get("error", "") else "failed"
+    return "passed"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=["carry", "startup"])
@@ -84,7 +124,14 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=0, help="mismatch samples at each corner, seeds 1 to N (0: nominal)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--out", default="build/studies/csdn")
+    parser.add_argument("--csdn", choices=["pointer", "binary"], default="pointer",
+                        help="binary: the study cell isl_csdn_binary in place of isl_csdn")
+    parser.add_argument("--listed-miss", metavar="KEY",
+                        help="count a run voided for a non-physical root as this row of signoff/pending")
     args = parser.parse_args(argv)
+    if args.listed_miss and not listed(args.listed_miss):
+        print(f"{args.listed_miss} is not a row of {PENDING}; a miss must be listed there", file=sys.stderr)
+        return 2
     if not NETLIST.is_file():
         print(f"{NETLIST} is missing; run islora schematic first", file=sys.stderr)
         return 2
@@ -96,10 +143,20 @@ def main(argv=None):
         return 2
 
     out = ROOT / args.out
+    netlist = NETLIST
+    if args.csdn == "binary":
+        try:
+            text = binary_netlist()
+        except RunError as error:
+            print(error, file=sys.stderr)
+            return 2
+        netlist = out / args.bench / "isl_integrator_binary.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(text)
     tasks = [(corner, seed) for corner in args.corners
              for seed in (range(1, args.seeds + 1) if args.seeds else [None])]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda task: run(args.bench, task[0], task[1], out), tasks))
+        results = list(pool.map(lambda task: run(args.bench, task[0], task[1], out, netlist), tasks))
 
     summary = out / args.bench / "summary.json"
     summary.write_text(json.dumps(results, indent=1))
@@ -107,9 +164,11 @@ def main(argv=None):
     for result in results:
         shown = {name: value for name, value in result["figures"].items()
                  if not re.search(r"_code\d+$|^dnl_lsb_|^x_minus_y", name)}
-        print(f"{args.bench} {result['corner']} seed {result['seed']} {result['seconds']:.0f} s: "
+        outcome = verdict(result, args.listed_miss)
+        note = f" (listed miss {args.listed_miss})" if outcome == "miss" else ""
+        print(f"{args.bench} {result['corner']} seed {result['seed']} {result['seconds']:.0f} s{note}: "
               + (result.get("error") or json.dumps(shown)))
-        failed += bool(result["ngspice_exit"] or result["post_exit"])
+        failed += outcome == "failed"
     return 1 if failed else 0
 
 

@@ -143,7 +143,7 @@ def render_carry():
 
 def render_startup():
     return render_integrator_bench(STARTUP_TEMPLATE, STARTUP_SOURCE, startup.control(), ramp=f"{startup.RAMP_S * 1e6:g}u",
-                                   sweep_source=startup.SWEEP_SOURCE)
+                                   sweep_source=startup.SWEEP_SOURCE, sweep_wave=startup.sweep_wave())
 
 
 def integrator_bench_text(netlist, bench, source):

@@ -106,6 +106,16 @@ def csdn_design():
                   "design/csdn.toml, design/ladder.toml and design/decoder.toml")
 
 
+def csdn_binary_design():
+    """isl_csdn_binary, the study cell: isl_csdn with the reference paper's binary decoding in place of the pointer
+    decoder. It is never signed off; the carry study runs it inside isl_integrator (islora.measure.run --csdn)."""
+    from ..sizing import csdn, decoder
+    core, ladder = (load(ROOT / f"design/{name}.toml") for name in ("csdn", "ladder"))
+    devices = csdn.cell_devices(core.devices.values(), ladder.devices.values(), decoder.binary_decoder_devices())
+    return Design(csdn.BINARY_CELL, core.ports, {device.name: device for device in devices},
+                  "design/csdn.toml, design/ladder.toml and islora/sizing/decoder.py (binary decoding)")
+
+
 def passive_devices():
     """R, RF and C of the integrator as `islora size passives` drew them, R and RF as chains of segments."""
     path = ROOT / "design/passives.toml"
@@ -169,6 +179,9 @@ def main(args):
     csdn = csdn_design()
     schematic = write_cell(csdn, out / "xschem", box_symbol(csdn.ports))
     xschem.netlist(schematic, out / "build/netlist/isl_csdn.spice", subckt=True, lvs=True)
+    binary = csdn_binary_design()
+    schematic = write_cell(binary, out / "xschem", box_symbol(binary.ports))
+    xschem.netlist(schematic, out / "build/netlist/isl_csdn_binary.spice", subckt=True, lvs=True)
     schematic = write_integrator(out)
     xschem.netlist(schematic, out / "build/netlist/isl_integrator.spice", subckt=True, lvs=True)
     testbench.write_loop(out)

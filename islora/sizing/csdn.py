@@ -29,6 +29,8 @@ from . import ladder as ladder_sizing
 from .passives import HEAD_LENGTH, POLY_SUBSTRATE, POLY_SUBSTRATE_SCALE, substrate_factor
 
 CELL = "isl_csdn"
+# the study cell with the reference paper's binary decoding, never signed off
+BINARY_CELL = "isl_csdn_binary"
 UNITS = 16
 TRIM_BITS = 6
 LADDER_BITS = 8
@@ -275,7 +277,8 @@ def decoder_ports():
 
 
 def cell_devices(core, ladder, decoder):
-    """isl_csdn as one flat list: the core, the ladder (lad_) and the pointer decoder (dec_)."""
+    """isl_csdn as one flat list: the core, the ladder (lad_) and the decoder (dec_), the pointer decoder or, for
+    isl_csdn_binary, the binary decoding, which has the same ports."""
     return list(core) + renamed(ladder, "lad", ladder_ports()) + renamed(decoder, "dec", decoder_ports())
 
 
@@ -870,6 +873,7 @@ def predict(sizes, corner_name, tables, mismatch, inputs, resistance=passives.xh
     room_n_low, room_p_low = room(low, corner)
     copy_n = high.voltages["dn0"] - high.voltages["sn0"] - high.figures["mn0"].vdsat
     copy_p = core.operating.voltages["sp0"] - core.operating.voltages["dp0"] - core.operating.figures["mp0"].vdsat
+    gain_sigma = unit_gain_sigma(core, table, mismatch[corner_name], resistance)
     return {
         "r_input_ohm": r_input,
         "degeneration_ohm": values["rxn"],
@@ -877,7 +881,7 @@ def predict(sizes, corner_name, tables, mismatch, inputs, resistance=passives.xh
         "pole_mhz": pole / 1e6,
         "peaking_db": 20 * math.log10(peaking),
         "lag_deg": core.lag(inputs.fint_4095[corner_name]),
-        "unit_gain_sigma_pct": unit_gain_sigma(core, table, mismatch[corner_name], resistance),
+        "unit_gain_sigma_pct": gain_sigma,
         "x_to_y_mv": terms["x_to_y"] * 1e3,
         "offset_common_mv": terms["common"] * 1e3,
         "offset_units_mv": terms["units"] * 1e3,
@@ -896,7 +900,33 @@ def predict(sizes, corner_name, tables, mismatch, inputs, resistance=passives.xh
         "unit_current_most_ua": high.i_n * 1e6,
         "source_drop_most_v": high.i_n * values["rxn"],
         "supply_ua": supply_current(sizes) * 1e6,
+        **{f"dnl_{decoding}_{carry}_sigma_lsb": carry_dnl_sigma(gain_sigma / 100, carry, decoding)
+           for decoding in ("pointer", "binary") for carry in MSB_CARRIES},
     }
+
+
+# the MSB carries of the carry bench, c/c+1 with c + 1 = 256 m
+MSB_CARRIES = (255, 511, 1023, 2047)
+
+
+def carry_dnl_sigma(unit_sigma, carry, decoding):
+    """DNL sigma in LSB at the MSB carry carry/carry+1 from the units' gain sigma (a fraction).
+
+    One unit is 256 LSB. The pointer decoder moves the unit that fed the ladder at 255/256 whole to OUT, so the
+    step is that unit's last ladder LSB and its error is the unit's own: unit_sigma LSB. The binary decoding turns
+    on the groups whose bits rise, turns off those whose bits fall, and takes 255/256 of unit 0 off the ladder,
+    so the step holds n_on + n_off unit errors and 255/256 of one more.
+    """
+    m = (carry + 1) // 256
+    if carry + 1 != 256 * m or not 1 <= m <= 15:
+        raise CsdnError(f"{carry}/{carry + 1} is not an MSB carry")
+    if decoding == "pointer":
+        return unit_sigma
+    if decoding != "binary":
+        raise CsdnError(f"no decoding {decoding!r}; pointer or binary")
+    # bit b of D[11:8] switches 2^b units, so the units that switch number the bits that change, as an integer
+    units = m ^ (m - 1)
+    return 256 * unit_sigma * math.sqrt(units + (255 / 256) ** 2)
 
 
 def supply_current(sizes):
@@ -958,6 +988,9 @@ DESCRIPTIONS = (
     "#   where the cascode gate leaves it least, and the P copy at any input; below zero the copy is in triode",
     "# unit_current_*: the N copy's current at the input's peaks, source_drop_most_v across its resistor then;",
     "#   r_input_ohm and degeneration_ohm by the kit's equations; supply_ua by the mirror ratios",
+    "# dnl_DECODING_C_sigma_lsb: DNL sigma at the MSB carry C/C+1 from unit_gain_sigma_pct, for the pointer decoder",
+    "#   (the unit's own error) and the reference paper's binary decoding (isl_csdn_binary, 256 LSB a unit times",
+    "#   the root of the units that switch plus 255/256 of unit 0); the ladder's carries are in design/ladder.toml",
 )
 
 

@@ -163,6 +163,52 @@ def decoder_devices():
     return [device for gate in decoder_gates() for device in expand(gate)]
 
 
+# the reference paper's binary decoding, for the study cell isl_csdn_binary
+
+# D[11:8] bit b sends a group of 2^(b - 8) units to OUT when set and to DUMP when not, and unit 0 always feeds the
+# ladder (the reference paper's Z0), so the full scale is the pointer decoder's: 15 units and the ladder.
+BINARY_GROUPS = {"D8": (1,), "D9": (2, 3), "D10": (4, 5, 6, 7), "D11": tuple(range(8, UNITS))}
+
+
+def binary_decoder_gates():
+    """The same ports as the pointer decoder. Each grouped unit has its own four inverters from its bit, and the
+    constant selects come from inverters with their input on a rail, so every port is still a gate output."""
+    gates = []
+
+    def add(kind, output, *inputs):
+        gates.append(Gate(kind, inputs, output))
+
+    for bit, units in BINARY_GROUPS.items():
+        for unit in units:
+            add("inv", f"OUTB{unit}", bit)
+            add("inv", f"OUT{unit}", f"OUTB{unit}")
+            add("inv", f"DUMP{unit}", bit)
+            add("inv", f"DUMPB{unit}", f"DUMP{unit}")
+            add("inv", f"LAD{unit}", "VDD")
+            add("inv", f"LADB{unit}", "VSS")
+    for select, level in (("OUT", 0), ("DUMP", 0), ("LAD", 1)):
+        add("inv", f"{select}0", "VSS" if level else "VDD")
+        add("inv", f"{select}B0", "VDD" if level else "VSS")
+    return gates
+
+
+def binary_decoder_devices():
+    return [device for gate in binary_decoder_gates() for device in expand(gate)]
+
+
+def binary_rule(code):
+    """Expected port levels of the binary decoding at D[11:8] = code."""
+    levels = {}
+    for unit in range(UNITS):
+        bit = next((name for name, units in BINARY_GROUPS.items() if unit in units), None)
+        on = bit is not None and bool(code_inputs(code)[bit])
+        selected = {"OUT": on, "LAD": bit is None, "DUMP": bit is not None and not on}
+        for select, asserted in selected.items():
+            levels[f"{select}{unit}"] = int(asserted)
+            levels[f"{select}B{unit}"] = int(not asserted)
+    return levels
+
+
 def levels(gates):
     """Logic depth of every gate output, counted from the D inputs."""
     depth = {net: 0 for net in INPUTS + SUPPLIES}

@@ -438,7 +438,8 @@ def from_op(seed, code, folder, point=POINT):
 
 
 def vin_sweep(seed, code, folder, mode, resistor):
-    """A fresh op with no nodeset, then VIN from VCM - 0.6 V to VCM + 0.6 V and back, as the startup bench does."""
+    """A fresh op with no nodeset, then VIN from VCM - 0.6 V to VCM + 0.6 V and back in DC sweeps, as the first startup
+    bench did (it now sweeps in a transient; CS/DN study, "The startup sweep")."""
     low, high = VCM - VIN_SWING_V, VCM + VIN_SWING_V
     text = netlist(seed, code, mode, resistor) + control([
         "op", "write op.raw", f"dc vin {low:g} {high:g} {VIN_STEP_V:g}", "write up.raw",

@@ -3,14 +3,17 @@
 * The unit weights (nominal 1) and the ladder's bit weights (nominal 2^i) can be moved to plant a carry error.
 * An error current ierror enters X and is copied with the signal, and the trim DAC adds trim_lsb per step from 32.
 * offset is a further shift of VOUT that the copies do not scale. X follows VCM with x_offset, x_slope and x_bow.
+* The inner nets that the startup bench guards exist as xcsdn.* and xopamp.nc, held at guard_level (0 V).
 .subckt isl_integrator VDD VSS VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CMP
 + r=250e3 c=30e-12 rf=1e6 offset=0 ierror=0 trim_lsb=3.5e-9
-+ x_offset=0 x_slope=0 x_bow=0 x_tau=1e-6
++ x_offset=0 x_slope=0 x_bow=0 x_tau=1e-6 guard_level=0
 + unit0=1 unit1=1 unit2=1 unit3=1 unit4=1 unit5=1 unit6=1 unit7=1
 + unit8=1 unit9=1 unit10=1 unit11=1 unit12=1 unit13=1 unit14=1 unit15=1
 + ladder0=1 ladder1=2 ladder2=4 ladder3=8 ladder4=16 ladder5=32 ladder6=64 ladder7=128
 Rbias IBIAS VSS 100e3
+Xcsdn VSS standin_csdn_nets level={guard_level}
+Xopamp VSS standin_opamp_nets level={guard_level}
 Rdump DUMP VSS 1e9
 Rlref LREF VSS 1e9
 
@@ -77,3 +80,15 @@ Cint integral cm {c}
 Rint integral cm {rf}
 Bout VOUT VSS V = v(integral) + {offset}
 .ends isl_integrator
+
+.subckt standin_csdn_nets VSS level=0
+Vxd xd VSS {level}
+Vez ez VSS {level}
+Vsxn sxn VSS {level}
+Vsxp sxp VSS {level}
+Vspref spref VSS {level}
+.ends standin_csdn_nets
+
+.subckt standin_opamp_nets VSS level=0
+Vnc nc VSS {level}
+.ends standin_opamp_nets

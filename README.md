@@ -18,18 +18,20 @@ On a fresh machine these two commands do all set-up and work:
 
 `make` alone builds the views and signs them off, once `.venv` exists. signoff is not given the
 schematic netlist of isl_integrator yet, because one carry sample takes 11 to 14 minutes on one core
-and the locked rows ask for 64 of them (signoff/pending, islora:integrator_in_signoff), so CI runs the
-carry and startup benches once at tt outside signoff. The steps can be run one
+and the locked rows ask for 64 of them, and the startup bench's runs are void on a root of the
+resistor model (signoff/pending, islora:integrator_in_signoff and islora:miss:rc_false_root). CI
+runs the carry and startup benches once at tt outside signoff instead; a startup run voided on that
+root counts as the listed miss, and any other failure fails. The steps can be run one
 at a time:
 
 | step | command | result |
 |---|---|---|
 | gm/ID and mismatch tables | `make tables` | build/tables/CORNER.npz for tt, ss, ff, sf and fs, and build/tables/mismatch_tt.npz and mismatch_ss.npz (A_VT, A_beta) |
 | sizing | `make size` | build/design/opamp.toml, passives.toml, ladder.toml, decoder.toml, comparator.toml and csdn.toml; the committed copies in design/ are what the views use, and signoff checks that they equal the rebuilt ones |
-| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator), benches/loop.spice, carry.spice and startup.spice |
+| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator, and the study cell isl_csdn_binary), benches/loop.spice, carry.spice and startup.spice |
 | layout | `make layout` | Magic Tcl in build/layout, GDS in build/gds |
 | sign-off | `make signoff` | `signoff run signoff/integrator.toml` |
-| benches outside signoff | `make check-benches`, or `.venv/bin/python -m islora.measure.run carry --corners ss_hot_fastrc --seeds 30` | the carry and startup benches on the schematic netlist of isl_integrator, at chosen corners and seeds, in build/check or build/studies/csdn |
+| benches outside signoff | `make check-benches`, or `.venv/bin/python -m islora.measure.run carry --corners ss_hot_fastrc --seeds 30` (`--csdn binary` for the binary-decoding study cell) | the carry and startup benches on the schematic netlist of isl_integrator, at chosen corners and seeds, in build/check or build/studies/csdn |
 
 ## Tools
 
