@@ -128,7 +128,9 @@ that solution the P copies' source nodes sit at -28.6 kV. So it is no circuit st
 non-physical root of the kit's res_xhigh_po model that the CS/DN latch study found in the offset
 study's latched samples (design review, row 15). ngspice reaches it from a fresh start at some codes,
 and the case is kept as a listed miss (islora:miss:integrator_second_state) with a test in
-tests/test_integrator.py.
+tests/test_integrator.py. The carry post script now writes VOUT and the source nodes of the X stage,
+the P reference and every unit's copies with each operating point, and voids a run in which one of
+them sits more than 0.5 V outside the supply; a root that keeps them all inside still passes unseen.
 
 Six mismatch samples at tt (tt_mm, seeds 1 to 6, 935 to 1,385 s each with three runs at once)::
 

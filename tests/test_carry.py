@@ -26,9 +26,12 @@ def write_gain(folder, code, gain, phase_deg=0.0, vin=1.0):
     (Path(folder) / carry.gain_file(code)).write_text(text)
 
 
-def write_operating_point(folder, code, vout, vcm=0.9, trimmed=True):
-    text = f" vdd v(vout) v(vcm)\n 1.8e+00 {vout:.12e} {vcm:.12e}\n"
-    (Path(folder) / carry.operating_point_file(code, trimmed)).write_text(text)
+def write_operating_point(folder, code, vout, vcm=0.9, trimmed=True, sources=None):
+    """VOUT and the guarded source nodes (1.2 V, or sources by net) of one operating point, with ngspice's scale."""
+    nets = [vout] + [(sources or {}).get(net, 1.2) for net in carry.GUARDED[1:]]
+    header = " vdd " + " ".join(carry.OPERATING_POINT_HEADER[1:])
+    row = " ".join(f"{value:.12e}" for value in [1.8, 1.8, vcm, *nets])
+    (Path(folder) / carry.operating_point_file(code, trimmed)).write_text(f"{header}\n {row}\n")
     if trimmed:
         (Path(folder) / carry.plot_file(code)).write_text(carry.AC_OPERATING_POINT + "\n")
 
@@ -289,6 +292,36 @@ def test_garbled_operating_point_fails(tmp_path, capsys, how, message, trimmed):
     write_all(tmp_path)
     garble(tmp_path / carry.operating_point_file(1024, trimmed), how)
     failed(tmp_path, capsys, carry.operating_point_file(1024, trimmed), message)
+
+
+@pytest.mark.parametrize("net, value, passes", [
+    ("v(vout)", 2.29, True), ("v(vout)", 2.31, False), ("v(vout)", -0.49, True), ("v(vout)", -0.51, False),
+    ("v(xdut.xcsdn.sp7)", -28.6e3, False), ("v(xdut.xcsdn.sn15)", 2.31, False), ("v(xdut.xcsdn.spref)", 2.29, True),
+])
+@pytest.mark.parametrize("trimmed", [True, False])
+def test_operating_point_just_inside_or_past_the_supply(tmp_path, capsys, net, value, passes, trimmed):
+    write_all(tmp_path)
+    vout = value if net == "v(vout)" else 0.9
+    write_operating_point(tmp_path, 511, vout, trimmed=trimmed, sources={net: value})
+    code, figures, out, err = post(tmp_path, capsys)
+    if passes:
+        assert code == 0, err
+    else:
+        assert code != 0 and not out
+        assert f"{net} reads {value:g} V" in err and "at code 511" in err and carry.VOID in err, err
+
+
+def test_seed_ten_at_511_is_void(tmp_path, capsys):
+    # tt_mm seed 10 of the carry study put VOUT at 2.6255 V at code 511 with and without the trim
+    write_all(tmp_path)
+    for trimmed in (True, False):
+        write_operating_point(tmp_path, 511, 2.625532044218, trimmed=trimmed)
+    failed(tmp_path, capsys, "v(vout) reads 2.62553 V with VDD at 1.8 V", "is void")
+
+
+def test_void_words_are_the_runners(tmp_path):
+    from islora.measure import run
+    assert carry.VOID == run.VOID
 
 
 def test_zero_gain_fails(tmp_path, capsys):

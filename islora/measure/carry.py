@@ -9,6 +9,7 @@ then taken once more at the centre trim code for the untrimmed offset.
 """
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -21,8 +22,16 @@ CODES = tuple(sorted({code for pair in LOCKED_PAIRS + HIGH_PAIRS for code in pai
 GAIN_HZ = 100.0
 
 AC_HEADER = ("frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)")
+# Nets an operating point must hold inside the supply with RAIL_MARGIN_V to spare: VOUT, and the sources of the X
+# stage, the P reference and every unit's copies, each on a res_xhigh_po. A fresh operating point can land on a
+# non-physical root of the kit's resistor model, with a source node kilovolts away or VOUT past the supply
+# (CS/DN study, "The benches on the integrator"), and a run that does is void.
+GUARDED = ("v(vout)", "v(xdut.xcsdn.sxn)", "v(xdut.xcsdn.sxp)", "v(xdut.xcsdn.spref)",
+           *(f"v(xdut.xcsdn.s{side}{unit})" for unit in range(16) for side in "np"))
+RAIL_MARGIN_V = 0.5
+VOID = "non-physical root of the models"
 # an operating point has no sweep, so ngspice writes one of its vectors as the scale, whichever comes first
-OPERATING_POINT_HEADER = (None, "v(vout)", "v(vcm)")
+OPERATING_POINT_HEADER = (None, "v(vdd)", "v(vcm)") + GUARDED
 
 
 class CarryError(RuntimeError):
@@ -48,17 +57,18 @@ AC_OPERATING_POINT = "AC Operating Point"
 def control():
     """The deck's .control block: the trim search, every code with the found trim code, then at the centre code."""
     sweep = f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}"
+    written = " ".join(OPERATING_POINT_HEADER[1:])
     lines = ["* every AC run keeps its own operating point as the plot before it", ".option keepopinfo",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(), "",
              "* codes with the trim: the gain from the AC run, then the offset from its operating point"]
     for code in CODES:
         lines += [f"alterparam code = {code}", "reset", sweep, f"wrdata {gain_file(code)} v(vout) v(vin)",
                   "setplot previous", f"echo $curplotname > {plot_file(code)}",
-                  f"wrdata {operating_point_file(code)} v(vout) v(vcm)", ""]
+                  f"wrdata {operating_point_file(code)} {written}", ""]
     lines += ["* codes at the centre trim code", f"alterparam trim = {trim.CENTRE}"]
     for code in CODES:
         lines += [f"alterparam code = {code}", "reset", "op",
-                  f"wrdata {operating_point_file(code, trimmed=False)} v(vout) v(vcm)", ""]
+                  f"wrdata {operating_point_file(code, trimmed=False)} {written}", ""]
     return "\n".join(lines[:-1] + [".endc"])
 
 
@@ -71,7 +81,8 @@ def read(path, header):
     if not lines:
         raise CarryError(f"{path} is empty")
 
-    names = [word.lower().split(".", 1)[-1] for word in lines[0]]
+    # a vector of another plot is written with the plot's name in front (op3.v(vout))
+    names = [re.sub(r"^[a-z]+\d+\.(?=[vi]\()", "", word.lower()) for word in lines[0]]
     if len(names) != len(header) or any(want and name != want for name, want in zip(names, header)):
         shown = " ".join(want or "SCALE" for want in header)
         raise CarryError(f"{path}: the header reads {' '.join(lines[0])}, but the deck writes {shown}")
@@ -116,8 +127,13 @@ def offset(folder, code, trimmed=True):
         if name != AC_OPERATING_POINT:
             raise CarryError(f"{path.name} was written from the plot '{name}', not from the AC run's operating point "
                              f"('{AC_OPERATING_POINT}')")
-    _, vout, vcm = read(path, OPERATING_POINT_HEADER)
-    return vout - vcm
+    _, vdd, vcm, *guarded = read(path, OPERATING_POINT_HEADER)
+    for net, value in zip(GUARDED, guarded):
+        if not -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V:
+            raise CarryError(f"{path}: {net} reads {value:g} V with VDD at {vdd:g} V, more than {RAIL_MARGIN_V:g} V "
+                             f"outside the supply; no physical state does that, so the operating point at code {code} "
+                             f"fell on a {VOID} and the run is void")
+    return guarded[0] - vcm
 
 
 def dnl(gains, pair):

@@ -3,7 +3,7 @@
 * The unit weights (nominal 1) and the ladder's bit weights (nominal 2^i) can be moved to plant a carry error.
 * An error current ierror enters X and is copied with the signal, and the trim DAC adds trim_lsb per step from 32.
 * offset is a further shift of VOUT that the copies do not scale. X follows VCM with x_offset, x_slope and x_bow.
-* The inner nets that the startup bench guards exist as xcsdn.* and xopamp.nc, held at guard_level (0 V).
+* The inner nets that the startup and carry benches guard exist as xcsdn.* and xopamp.nc, held at guard_level (0 V).
 .subckt isl_integrator VDD VSS VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CMP
 + r=250e3 c=30e-12 rf=1e6 offset=0 ierror=0 trim_lsb=3.5e-9
@@ -87,6 +87,38 @@ Vez ez VSS {level}
 Vsxn sxn VSS {level}
 Vsxp sxp VSS {level}
 Vspref spref VSS {level}
+Vsp0 sp0 VSS {level}
+Vsn0 sn0 VSS {level}
+Vsp1 sp1 VSS {level}
+Vsn1 sn1 VSS {level}
+Vsp2 sp2 VSS {level}
+Vsn2 sn2 VSS {level}
+Vsp3 sp3 VSS {level}
+Vsn3 sn3 VSS {level}
+Vsp4 sp4 VSS {level}
+Vsn4 sn4 VSS {level}
+Vsp5 sp5 VSS {level}
+Vsn5 sn5 VSS {level}
+Vsp6 sp6 VSS {level}
+Vsn6 sn6 VSS {level}
+Vsp7 sp7 VSS {level}
+Vsn7 sn7 VSS {level}
+Vsp8 sp8 VSS {level}
+Vsn8 sn8 VSS {level}
+Vsp9 sp9 VSS {level}
+Vsn9 sn9 VSS {level}
+Vsp10 sp10 VSS {level}
+Vsn10 sn10 VSS {level}
+Vsp11 sp11 VSS {level}
+Vsn11 sn11 VSS {level}
+Vsp12 sp12 VSS {level}
+Vsn12 sn12 VSS {level}
+Vsp13 sp13 VSS {level}
+Vsn13 sn13 VSS {level}
+Vsp14 sp14 VSS {level}
+Vsn14 sn14 VSS {level}
+Vsp15 sp15 VSS {level}
+Vsn15 sn15 VSS {level}
 .ends standin_csdn_nets
 
 .subckt standin_opamp_nets VSS level=0
