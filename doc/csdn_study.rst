@@ -153,6 +153,48 @@ The largest offset after the trim sits at codes 63, 2047 or 2048 rather than at 
 removes the common term exactly at 4095 and the units' own term remains below it, as the plan expected.
 Six samples are too few for a yield, and the locked rows ask for 30 at tt and 30 at ss_hot.
 
+Thirty samples at tt
+--------------------
+
+The carry bench with 30 mismatch samples at tt (tt_mm, seeds 1 to 30, five runs at once)::
+
+    .venv/bin/python -m islora.measure.run carry --corners tt --seeds 30 --jobs 5 --out build/studies/carry30_tt
+
+The bench changed while it ran: seeds 1 to 5 used the form that took each offset from an operating
+point of its own, seeds 6 to 15 the form that takes it from the AC run's own operating point, and seeds
+16 to 30 the present form, which also writes the guarded source nodes. Each run was read with the post
+script of its own form, so only seeds 16 to 30 were held to the supply guard.
+
+* Nine of the fifteen guarded runs are void: in one of their 48 fresh operating points a source node
+  sat at -28.6 kV (seeds 21 and 24), unit 0's P source 0.5 to 0.74 V above VDD (seeds 17, 19, 20, 23,
+  26 and 28), or VOUT at 2.63 V (seed 29).
+* Of the fifteen unguarded runs, seed 10 put VOUT at 2.63 V at code 511 and seed 14 gave code 256 a
+  gain near 0 with VOUT at 1.79 V, which no state of the closed loop gives; both are taken as void. The other thirteen may hold such
+  points out of sight.
+
+Over the 19 runs that are not void:
+
+==================================  ==========  ==========  ==========  ============
+figure                              least       largest     mean        sigma
+==================================  ==========  ==========  ==========  ============
+dnl_min_lsb (row min -1)            -0.553 LSB  -0.204 LSB  -0.367 LSB  0.081 LSB
+dnl_high_min_lsb (row min -1)       -0.008 LSB  0.009 LSB   -0.002 LSB  0.004 LSB
+vout_offset_mv (row max 300)        53 mV       198 mV      106 mV      38 mV
+vout_offset_untrimmed_mv            47 mV       899 mV      392 mV      265 mV
+trim code                           15          41
+==================================  ==========  ==========  ==========  ============
+
+So at tt the physical samples hold the DNL rows with room (mean less three sigma -0.61 LSB) and the
+output_offset row (mean plus three sigma 219 mV), while untrimmed the offset reaches the clip (899 mV
+is VOUT at the rail). The
+void rate, not the circuit, keeps the rows from a verdict: the locked rows judge every sample.
+
+Ten samples of the binary cell at tt (the same command with ``--csdn binary --seeds 10 --jobs 2 --out
+build/studies/binary_samples``; seeds 1 and 2 without the guard) left three runs that are not void, and
+all three miss the DNL row: -2.06, -4.34 and -4.10 LSB, at MSB carries, against the prediction of 2.5 to
+7.1 LSB sigma there. Six runs are void on the same points as above, and seed 1 put VOUT at 2.63 V at
+code 3841.
+
 The startup sweep
 -----------------
 
@@ -295,21 +337,22 @@ Bench run time
 
 One carry sample took 11 to 14 minutes on one core. Each of the carry bench's 69 analyses started from
 a fresh operating point, and ngspice's rusage on one of them at tt counted 1,458 Newton iterations,
-most of them in gmin stepping, and 9.1 s of device load for the block's 900 devices. The bench now
+most of them in gmin stepping, and 9.1 s of device load for the block's 900 devices. Probes with
+ngspice options (noopiter, gminsteps, gminfactor, itl2, source stepping alone) took 1,300 to 1,900
+iterations for the same operating point; none was shorter. The bench now
 takes each code's offset from the operating point that its AC run solves anyway (.option keepopinfo
 keeps it as a plot of its own), so a sample needs 48 fresh operating points, and a code's gain and
-offset come from one solution. Probes with
-`option` settings (noopiter, gminsteps, gminfactor, itl2, source stepping alone) gave 1,300 to 1,900
-iterations each; nothing shorter was found. One startup sample now takes 104 to 140 s, about 45 s of it
-the six operating points of the trim search. The locked rows ask for 64 carry samples and the project
-rows for 34 startup runs, which at these times is about 18 hours and 1 hour of CPU, against CI's hour
-on two cores, so the netlist is not yet given to signoff; make check-benches runs one nominal carry
-and one startup run at tt in CI instead.
+offset come from one solution. In the 30-sample run below, samples with the earlier form took 766 to
+856 s and samples with this one 500 to 578 s, with seven runs at once on the eight-core machine. One
+startup sample now takes 104 to 140 s, about 45 s of it the six operating points of the trim search.
+The locked rows ask for 64 carry samples and the project rows for 34 startup runs, which at these
+times is about 10 hours and 1 hour of CPU, against CI's hour on two cores, so the netlist is not yet
+given to signoff; make check-benches runs one nominal carry and one startup run at tt in CI instead.
 
 Not done
 --------
 
 * the carry bench on the binary decoding with 30 samples at tt and ss_hot
-* the carry bench with 30 samples at tt and at ss_hot, and 30 at ss, -40 C, 1.62 V (six at tt are above)
-* the trimmed offset over samples, and the comparator's offset in the loop
+* the carry bench with 30 samples at ss_hot and at ss, -40 C, 1.62 V, and 30 at tt without void runs
+* the comparator's offset in the loop
 * the ladder buffer, which keeps the ladder's legs off the virtual ground
