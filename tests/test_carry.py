@@ -10,6 +10,7 @@ import pytest
 
 from islora import kit
 from islora.measure import carry, trim
+from islora.measure import post as post_script
 from islora.schematic import testbench, xschem
 from tests.spice_run import ngspice
 
@@ -308,7 +309,7 @@ def test_operating_point_just_inside_or_past_the_supply(tmp_path, capsys, net, v
         assert code == 0, err
     else:
         assert code != 0 and not out
-        assert f"{net} reads {value:g} V" in err and "at code 511" in err and carry.VOID in err, err
+        assert f"{net} reads {value:g} V" in err and "at code 511" in err and post_script.VOID in err, err
 
 
 def test_seed_ten_at_511_is_void(tmp_path, capsys):
@@ -317,11 +318,6 @@ def test_seed_ten_at_511_is_void(tmp_path, capsys):
     for trimmed in (True, False):
         write_operating_point(tmp_path, 511, 2.625532044218, trimmed=trimmed)
     failed(tmp_path, capsys, "v(vout) reads 2.62553 V with VDD at 1.8 V", "is void")
-
-
-def test_void_words_are_the_runners(tmp_path):
-    from islora.measure import run
-    assert carry.VOID == run.VOID
 
 
 def test_zero_gain_fails(tmp_path, capsys):

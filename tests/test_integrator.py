@@ -11,16 +11,20 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 LATCHED_SEEDS = (13, 20, 24)
 
 
-def operating_point(folder, corner, seed, code, trim):
-    """X - Y and VOUT - VCM of isl_integrator from a fresh operating point, VIN at VCM."""
-    text = run.deck("carry", corner, seed)
+def run_control(folder, bench, corner, seed, control):
+    """A bench deck at a corner and seed with its .control block replaced by control's lines, run in folder."""
+    text = run.deck(bench, corner, seed)
     start, end = text.index(".control"), text.index(".endc")
-    control = "\n".join([".control", f"alterparam code = {code}", f"alterparam trim = {trim}", "reset", "op",
-                         "print v(xdut.x) v(vcm) v(vout)"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(text[:start] + control + "\n" + text[end:])
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    (folder / "deck.spice").write_text(text[:start] + "\n".join([".control", *control]) + "\n" + text[end:])
+    return subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+
+
+def operating_point(folder, corner, seed, code, trim):
+    """X - Y and VOUT - VCM of isl_integrator from a fresh operating point, VIN at VCM."""
+    done = run_control(folder, "carry", corner, seed, [f"alterparam code = {code}", f"alterparam trim = {trim}",
+                                                        "reset", "op", "print v(xdut.x) v(vcm) v(vout)"])
     values = dict(re.findall(r"(?m)^(v\([\w.]+\)) = (\S+)", done.stdout))
     if done.returncode or len(values) != 3:
         raise AssertionError(f"ngspice gave no operating point in {folder} (exit {done.returncode})")
@@ -56,16 +60,10 @@ def test_fresh_operating_point_at_a_high_code_is_the_linear_one(netlist, tmp_pat
                    raises=startup.StartupError)
 def test_supply_ramp_stays_inside_the_supply(netlist, tmp_path):
     # the startup deck's code-0 supply ramp alone, with the trim code and the steps of the run that showed the root
-    text = run.deck("startup", "tt")
-    start, end = text.index(".control"), text.index(".endc")
     columns = " ".join(startup.HEADER[1:])
-    control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "alterparam code = 0",
-                         "alterparam trim = 31", "reset", f"tran 0.25u {startup.RAMP_STOP_S * 1e6:g}u",
-                         f"wrdata {startup.run_file(0)} {columns}"])
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "deck.spice").write_text(text[:start] + control + "\n" + text[end:])
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    done = run_control(tmp_path, "startup", "tt", None, [
+        "set wr_singlescale", "set wr_vecnames", "alterparam code = 0", "alterparam trim = 31", "reset",
+        f"tran 0.25u {startup.RAMP_STOP_S * 1e6:g}u", f"wrdata {startup.run_file(0)} {columns}"])
     assert done.returncode == 0, done.stdout[-2000:]
     rows = startup.read(tmp_path / startup.run_file(0))
     assert rows[-1]["time"] == pytest.approx(startup.RAMP_STOP_S)

@@ -1,6 +1,7 @@
 import pytest
 
 from islora.measure import run
+from islora.measure.post import VOID
 from islora.kit import kit
 
 
@@ -71,7 +72,7 @@ def result(ngspice=0, post=0, error=""):
     return {"ngspice_exit": ngspice, "post_exit": post, "error": error}
 
 
-VOIDED = f"startup bench: x.txt: v(xdut.xopamp.nc) reads -71.27 V ..., so the run fell on a {run.VOID} and is void"
+VOIDED = f"startup bench: x.txt: v(xdut.xopamp.nc) reads -71.27 V ..., so the run fell on a {VOID} and is void"
 
 
 @pytest.mark.parametrize("outcome, miss, wanted", [
@@ -93,11 +94,6 @@ def test_unlisted_miss_is_refused(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(run, "NETLIST", tmp_path)
     assert run.main(["startup", "--listed-miss", "islora:miss:nothing"]) == 2
     assert "is not a row of" in capsys.readouterr().err
-
-
-def test_void_words_are_the_startup_scripts():
-    from islora.measure import startup
-    assert startup.VOID == run.VOID
 
 
 INTEGRATOR = """** generated

@@ -10,6 +10,7 @@ import pytest
 
 from islora import kit
 from islora.measure import startup, trim
+from islora.measure import post as post_script
 from islora.schematic import testbench, xschem
 from tests.spice_run import ngspice
 
@@ -165,7 +166,7 @@ def test_guarded_net_just_inside_or_past_the_supply(tmp_path, capsys, level, pas
         assert figures["x_error_mv"] == pytest.approx(3.0, abs=1e-9)
     else:
         assert code != 0 and not out
-        assert "more than 0.5 V outside the supply" in err and "is void" in err, err
+        assert "more than 0.5 V outside the supply" in err and post_script.VOID in err and "is void" in err, err
 
 
 def test_a_resistor_node_at_kilovolts_voids_the_run(tmp_path, capsys):

@@ -22,14 +22,12 @@ CODES = tuple(sorted({code for pair in LOCKED_PAIRS + HIGH_PAIRS for code in pai
 GAIN_HZ = 100.0
 
 AC_HEADER = ("frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)")
-# Nets an operating point must hold inside the supply with RAIL_MARGIN_V to spare: VOUT, and the sources of the X
+# Nets an operating point must hold inside the supply (post.outside_supply): VOUT, and the sources of the X
 # stage, the P reference and every unit's copies, each on a res_xhigh_po. A fresh operating point can land on a
 # non-physical root of the kit's resistor model, with a source node kilovolts away or VOUT past the supply
 # (CS/DN study, "The benches on the integrator"), and a run that does is void.
 GUARDED = ("v(vout)", "v(xdut.xcsdn.sxn)", "v(xdut.xcsdn.sxp)", "v(xdut.xcsdn.spref)",
            *(f"v(xdut.xcsdn.s{side}{unit})" for unit in range(16) for side in "np"))
-RAIL_MARGIN_V = 0.5
-VOID = "non-physical root of the models"
 # an operating point has no sweep, so ngspice writes one of its vectors as the scale, whichever comes first
 OPERATING_POINT_HEADER = (None, "v(vdd)", "v(vcm)") + GUARDED
 
@@ -129,10 +127,10 @@ def offset(folder, code, trimmed=True):
                              f"('{AC_OPERATING_POINT}')")
     _, vdd, vcm, *guarded = read(path, OPERATING_POINT_HEADER)
     for net, value in zip(GUARDED, guarded):
-        if not -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V:
-            raise CarryError(f"{path}: {net} reads {value:g} V with VDD at {vdd:g} V, more than {RAIL_MARGIN_V:g} V "
-                             f"outside the supply; no physical state does that, so the operating point at code {code} "
-                             f"fell on a {VOID} and the run is void")
+        reason = post.outside_supply(net, value, vdd)
+        if reason:
+            raise CarryError(f"{path}: {reason}, so the operating point at code {code} fell on a {post.VOID} and the "
+                             "run is void")
     return guarded[0] - vcm
 
 

@@ -3,6 +3,20 @@
 import os
 import sys
 
+# A net more than this outside the supply is in no physical state of the block: the run fell on a non-physical
+# root of the kit's resistor model (CS/DN study, "The resistor model's root in a transient"), and is void.
+RAIL_MARGIN_V = 0.5
+# the words of every such void run, which islora.measure.run looks for to count a listed miss
+VOID = "non-physical root of the models"
+
+
+def outside_supply(net, value, vdd, when=""):
+    """Why net's value voids the run, or None while it is within RAIL_MARGIN_V of the supply."""
+    if -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V:
+        return None
+    return (f"{net} reads {value:g} V{when} with VDD at {vdd:g} V, more than {RAIL_MARGIN_V:g} V outside the supply; "
+            f"no physical state does that")
+
 
 def main(bench, figures, error, argv=None):
     """figures(folder) gives (name, value) pairs; error is the exception class of a bad run folder."""

@@ -21,6 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..kit import CORNERS, kit
+from .post import VOID
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -29,8 +30,6 @@ BINARY_NETLIST = ROOT / "build/netlist/isl_csdn_binary.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 PENDING = ROOT / "signoff/pending"
-# the words of a post script that voids a run for a state no physical circuit reaches
-VOID = "non-physical root of the models"
 
 
 class RunError(RuntimeError):

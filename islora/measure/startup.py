@@ -10,7 +10,7 @@ the next: every point of it fell back to a fresh operating point with gmin stepp
 same computation and each point could land on a non-physical root of the resistor model (CS/DN study, "The startup
 sweep"). In a transient each time point starts from the one before, as the circuit does.
 
-The post script also holds every written net inside the supply, with half a volt to spare: the nets on a
+The post script also holds every written net inside the supply (post.outside_supply): the nets on a
 res_xhigh_po whose only other connection is a capacitor or a transistor's source are the ones where the kit's
 resistor model has non-physical roots, kilovolts away, and a run that reaches one is void.
 """
@@ -47,8 +47,6 @@ PEAKS = ("low_up", "high_up", "high_down", "low_down")
 # a time point this close to a reading's time is taken as it; the PWL corners are break points of the run
 TIME_TOLERANCE_S = 1e-12
 OFFSET_TOLERANCE_V = 1e-6
-RAIL_MARGIN_V = 0.5
-VOID = "non-physical root of the models"
 
 PROBE = "v(xdut.x)"
 # nets on a res_xhigh_po with no other DC path but a capacitor or a source: the damping and compensation nodes of
@@ -117,11 +115,9 @@ def read(path):
         raise StartupError(f"{path}: the time does not rise from 0")
     for row in rows:
         for node in NODES:
-            if not -RAIL_MARGIN_V <= row[node] <= row["v(vdd)"] + RAIL_MARGIN_V:
-                raise StartupError(
-                    f"{path}: {node} reads {row[node]:g} V at {row['time']:g} s with VDD at {row['v(vdd)']:g} V, "
-                    f"more than {RAIL_MARGIN_V:g} V outside the supply; no physical state does that, so the run "
-                    f"fell on a {VOID} and is void")
+            reason = post.outside_supply(node, row[node], row["v(vdd)"], f" at {row['time']:g} s")
+            if reason:
+                raise StartupError(f"{path}: {reason}, so the run fell on a {post.VOID} and is void")
     return rows
 
 

@@ -198,15 +198,11 @@ def binary_decoder_devices():
 
 def binary_rule(code):
     """Expected port levels of the binary decoding at D[11:8] = code."""
-    levels = {}
-    for unit in range(UNITS):
+    def selected(unit):
         bit = next((name for name, units in BINARY_GROUPS.items() if unit in units), None)
         on = bit is not None and bool(code_inputs(code)[bit])
-        selected = {"OUT": on, "LAD": bit is None, "DUMP": bit is not None and not on}
-        for select, asserted in selected.items():
-            levels[f"{select}{unit}"] = int(asserted)
-            levels[f"{select}B{unit}"] = int(not asserted)
-    return levels
+        return {"OUT": on, "LAD": bit is None, "DUMP": bit is not None and not on}
+    return port_levels(selected)
 
 
 def levels(gates):
@@ -232,15 +228,19 @@ def subckt():
 
 # pointer rule
 
-def pointer_rule(code):
-    """Expected port levels at k = code."""
+def port_levels(selected):
+    """Port levels from selected(unit), which says for each of OUT, LAD and DUMP whether the unit takes it."""
     levels = {}
     for unit in range(UNITS):
-        selected = {"OUT": unit < code, "LAD": unit == code, "DUMP": unit > code}
-        for select, asserted in selected.items():
+        for select, asserted in selected(unit).items():
             levels[f"{select}{unit}"] = int(asserted)
             levels[f"{select}B{unit}"] = int(not asserted)
     return levels
+
+
+def pointer_rule(code):
+    """Expected port levels at k = code."""
+    return port_levels(lambda unit: {"OUT": unit < code, "LAD": unit == code, "DUMP": unit > code})
 
 
 def code_inputs(code):
