@@ -224,7 +224,10 @@ Row 15 is the second operating point that the offset study found, with its mecha
      - open (islora:miss:rc_false_root): the startup bench at tt is void, and with ideal resistors for
        Rc, Rz and Rd the same deck reads 0.25 mV (CS/DN study, "The resistor model's root in a
        transient"); tests/test_startup.py plants a net at -28.6 kV on the stand-in, and
-       tests/test_integrator.py keeps the supply ramp at tt that lands on the root as an xfail.
+       tests/test_integrator.py keeps the supply ramp at tt that lands on the root as an xfail. An NMOS
+       Rc with its gate on VDD was tried for the op-amp. Its resistance spreads 8.1 times over the
+       corners, and it left the loop crossover at 14 MHz at ss_hot_fastrc in ngspice (op-amp design
+       notes, "Rc as a MOSFET"), so it needs a gate bias that tracks.
 
 Figures of the plan that the project's runs correct
 ---------------------------------------------------

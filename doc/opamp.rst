@@ -4,8 +4,9 @@ The op-amp, isl_opamp
 isl_opamp is the integrator's two-stage Miller op-amp. The first stage is a folded cascode with an
 NMOS input pair, as in the reference paper's op-amp (Márquez et al., Section 2.1.1), and the second
 is a common-source NMOS stage with a PMOS current-source load. Rc (res_xhigh_po) in series with Cc
-(cap_mim_m3_1) compensates the loop. A class-AB output stage is not needed, because the op-amp
-drives only the integrator's C, RF and a 100 kOhm load.
+(cap_mim_m3_1) compensates the loop. The plan now asks for a class-AB output stage, to bring the
+integrator inside the supply row. Its first study is recorded below ("A class-AB output: first
+study"), and isl_opamp is still the class-A op-amp described here.
 
 Ports
 -----
@@ -146,6 +147,139 @@ The floorplan is simple rather than tight, and the long channel adds about 25 fF
 That costs about 6 degrees of margin, which the sizing includes, with the wiring taken from the
 first layout's extraction. A tighter
 placement of the folded branch is the first thing to improve.
+
+A class-AB output: first study
+------------------------------
+
+The architecture's Op-amp section now asks for a class-AB push-pull second stage, so that the op-amp
+draws 100 uA or less with its bias, sources and sinks 65 uA with OUT 0.6 V from VCM at 1.62 V, and
+keeps f_t at 25 MHz or more and a margin of 60 to 68 degrees at the worst locked corner. This section
+records the first attempt. It was made outside CI, at schematic level; isl_opamp above is unchanged.
+
+The floating class-AB control of Monticelli's kind, two complementary transistors between the output
+gates biased by stacks of two diodes, was not built. Its PMOS stack puts the output device's VSG and
+the floating PMOS's VSG in series below VDD. The gm/ID tables give pfet_01v8 a VSG of 0.95 to
+1.06 V at tt (L = 0.25 to 0.5 um, gm/ID = 12 to 14) and 1.10 to 1.19 V at ff_cold, so two of them
+exceed 1.62 V at ss_hot and 1.8 V at tt. Low-threshold PMOS devices would fit, but the tables have no
+pfet_01v8_lvt yet (signoff/pending, islora:miss:csdn_lvt_tables).
+
+What was built instead is a current-mode control, in the study patch studies/opamp_ab/class_ab.patch:
+
+* o1 drives the PMOS output m12, 24 units, directly.
+* A sense unit m13 with the same gate takes its current from a sink of two IBIAS units (m15).
+* The rest of that current flows through the PMOS diode m16.
+* m17 mirrors it into the NMOS diode m14, and the NMOS output m11 is 24 copies of m14.
+
+A rising o1 thus turns m12 down and m11 up. With no load, both carry
+I_Q = K_N K_P I_A / (K_N + K_P) = 48 uA, which the bias current and the mirror ratios set at every
+corner. The class-A load's bias diode mb1, mb2 goes, and mb5 copies the fold sources' diode.
+
+The patch's ``islora size opamp`` predicts every figure from the tables. The figures measured here
+come from ``python studies/opamp_ab/bench.py DESIGN FOLDER CORNER``, which runs signoff's loop bench
+on the netlisted schematic and two operating points. The design file is the one the patch's sizing
+writes (the op-amp study's README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_Q, predicted / ngspice (uA)
+     - supply with IBIAS, predicted / ngspice (uA)
+     - phase margin on the schematic, predicted / ngspice (deg)
+     - loop crossover on the schematic, predicted / ngspice (MHz)
+     - phase margin predicted with the first layout's wiring (deg)
+   * - tt
+     - 47.8 / 49.4
+     - 93.7 / 94.5
+     - 58.4 / 60.4
+     - 30.3 / 29.4
+     - 42.8
+   * - ss_hot
+     - 47.2 / 47.8
+     - 93.1 / 92.6
+     - 60.7 / 65.1
+     - 22.3 / 24.2
+     - 48.3
+   * - ff_cold
+     - 48.3 / 51.4
+     - 94.2 / 96.7
+     - 53.6 / 54.5
+     - 44.1 / 37.2
+     - 34.1
+   * - ss_hot_fastrc
+     - 47.2 / 47.8
+     - 93.1 / 92.6
+     - 48.8 / 54.5
+     - 23.7 / 24.4
+     - 36.9
+
+The DC gain reads 106.2 to 107.5 dB in ngspice. The op-amp was also run inverting with a gain of -1,
+with OUT at VCM +/- 0.6 V and 65 uA drawn from or pushed into OUT. RF adds 6 uA. The virtual ground
+then moved by 0.04 mV or less at every corner. The first op-amp, run the same way at ss_hot, read
+0.02 mV, so this run does not tell the two apart at 65 uA. The patch predicts the largest sink as
+81 to 87 uA (K_N times I_A) and the source as several hundred uA. Neither limit was measured.
+
+Over 30 mismatch samples at tt (``bench.py DESIGN FOLDER --samples 30``), the quiescent current read
+50.3 uA on average with a sigma of 12.4 uA, from 17.6 to 74.3 uA. The sink I_A less the sense
+current leaves about half of I_A in m16, so each mismatch in m13, m15, m16 and m17 counts about twice
+there before m11 copies it 24 times; which device dominates was not separated. Such a spread alone
+rules this sizing out.
+
+So the control sets the nominal quiescent current within 7 % of the prediction at every corner, and the supply fits the
+target with 3 to 8 uA to spare. The margin does not fit. On the schematic it is 54.5 degrees at
+ff_cold and ss_hot_fastrc, below both the 60-degree target and the 55-degree row. With the wiring of
+the first layout the model loses another 12 to 19 degrees. Two causes show in the nodal model:
+
+* Half of the output transconductance passes two poles of the control loop. At q, 23 uS drives about
+  43 fF with the drawn wiring (86 MHz). At nb, 31 uS drives 40 fF (122 MHz).
+* The PMOS output puts 52 fF of gate on o1, where the class-A driver put 14 fF. With Rc this lowers
+  the pole at o1.
+
+Variants were scanned in the model (build/explore, not committed). Each result below is the worst
+corner's margin at the f_t target with the drawn wiring:
+
+* without the wiring of q and nb: 44 degrees;
+* K = 12 with I_A = 8 uA, which spends 100 uA: 43 degrees;
+* a feed-forward capacitor of up to 0.5 pF from o1 to nb: 39 degrees.
+
+With both output devices' transconductance moved onto the PMOS output, an ideal control that costs
+no phase, the model reaches 58 degrees at the first op-amp's Cc and Rc.
+
+A next attempt needs control nodes that carry more current, or fewer nodes in the NMOS path, paid for
+by a leaner first stage. Failing that, it needs low-threshold floating devices with their tables. It
+also needs a layout whose q and nb nodes stay local. isl_opamp stays class-A until then (signoff/pending,
+islora:opamp_class_ab).
+
+Rc as a MOSFET
+--------------
+
+In a transient step, the kit's res_xhigh_po has a second root wherever it sits in series with a
+capacitor (design review, row 16). The first op-amp's Rc with Cc is one such place. An NMOS in triode
+has no such root. The study patch studies/opamp_ab/triode_rc.patch therefore makes Rc an nfet_01v8
+with its gate on VDD and no DC current, and searches its width and length with Cc.
+
+Its resistance follows VDD - V(o1) - V_T, and the overdrive is small at 1.62 V. A 2 by 0.5 um device
+with its source at o1 reads as follows in ngspice (operating points in build/explore/triode):
+
+* 4.41 kOhm at tt;
+* 15.5 kOhm at ss_hot;
+* 1.92 kOhm at ff_cold.
+
+That is a spread of 8.1 times. The tables predict 3.85, 12.6 and 1.73 kOhm, and the res_xhigh_po Rc
+of the same deck reads 8.1 to 10.9 kOhm.
+
+The patch's sizing chose W/L = 2/0.5 with Cc at its 30 um limit. ngspice on that schematic gives:
+
+* tt: a loop crossover of 14.1 MHz and 83.9 degrees;
+* ff_cold: 17.2 MHz and 78.4 degrees;
+* ss_hot_fastrc: 14.3 MHz and 86.3 degrees.
+
+The f_t target at ss_hot_fastrc is missed by almost half. The model predicts 33.7 MHz there, with
+the triode resistance at 12.6 kOhm, so it does not hold for this Rc.
+
+A gate bias that tracks the output device, a replica diode with a second diode above it, puts two
+NMOS VGS in series and leaves about 0.15 V for its current source at 1.62 V. It was not tried. Rc
+stays res_xhigh_po, and the transient root stays a listed miss (signoff/pending, islora:miss:rc_false_root).
 
 What is not covered yet
 -----------------------
