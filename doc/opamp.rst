@@ -281,13 +281,63 @@ A gate bias that tracks the output device, a replica diode with a second diode a
 NMOS VGS in series and leaves about 0.15 V for its current source at 1.62 V. It was not tried. Rc
 stays res_xhigh_po, and the transient root stays a listed miss (signoff/pending, islora:miss:rc_false_root).
 
+Swing
+-----
+
+The swing bench (benches/swing.spice, made by ``islora schematic`` from the loop bench's template and
+post script ``islora.measure.swing``) is the loop bench's network at code 4095. It is driven by a sine
+current at f_int(4095) at tt, 339.4 kHz. The current's amplitude is what 0.6 V at VIN gives through
+the sized R at tt: 16 x 0.6 V / 250 kOhm, 38.4 uA.
+
+The deck first takes an AC point at that frequency. Its transient then steps at 10 ns or less, below
+the 2.2 Rc Cc where the resistor model's second root begins (design review, row 16). It discards the
+first 0.4 ms, where the DC term of a sine that starts at t = 0 decays with RF C, and keeps the last
+20 whole periods. The post script fits a constant and five harmonics to those samples by least
+squares. It compares the fundamental with the AC transimpedance times the drive (gain_err_pct) and
+gives the total harmonic distortion (thd_pct).
+
+The figures below come from signoff's extracted cell (``signoff sim signoff/integrator.toml swing``).
+The figures have no rows yet; the swing rows of the specification belong to the integrator's own
+swing bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fundamental at OUT (V)
+     - gain error (%)
+     - THD (%)
+   * - tt
+     - 0.600
+     - -0.0014
+     - 0.013
+   * - ss_hot
+     - 0.535
+     - 0.0002
+     - 0.022
+   * - ff_cold
+     - 0.679
+     - -0.0024
+     - 0.008
+   * - ss_hot_fastrc
+     - 0.679
+     - -0.0018
+     - 0.057
+
+The OUT swing follows C at each corner (high at ss_hot, low at ff_cold and ss_hot_fastrc).
+The class-A stage then carries 110 uA against the 38 uA that C takes at the peak, plus the load and
+RF. The bench's tests check two things:
+
+* The fit reads a hand-made waveform of known fundamental and harmonics to 1e-7.
+* With the linear stand-in op-amp, the bench reads under 0.01 % in both figures.
+
 What is not covered yet
 -----------------------
 
 The loop bench draws C and RF as `islora size passives` sizes them (18 MIM units, eight res_xhigh_po
 segments), and uses a stand-in for isl_csdn (4.6 pF at the virtual ground, and 300 kOhm to LREF at
 code 4095). The real cell will change the load at the virtual ground, so dc_gain and phase_margin
-are judged again when it exists. Noise and large-signal behaviour are not measured.
+are judged again when it exists. Noise is not measured, and large swings only at code 4095 (Swing, above).
 
 The input offset is 1.9 mV sigma over 30 mismatch samples at tt (the offset test of the sizing
 tests, 30 followers in one deck), where the plan's offset budget has 1 mV. The first sizing, with

@@ -185,6 +185,7 @@ def main(args):
     schematic = write_integrator(out)
     xschem.netlist(schematic, out / "build/netlist/isl_integrator.spice", subckt=True, lvs=True)
     testbench.write_loop(out)
+    testbench.write_loop(out, "swing")
     testbench.write_carry(out)
     testbench.write_startup(out)
     return 0

@@ -28,7 +28,7 @@ at a time:
 |---|---|---|
 | gm/ID and mismatch tables | `make tables` | build/tables/CORNER.npz for tt, ss, ff, sf and fs, and build/tables/mismatch_tt.npz and mismatch_ss.npz (A_VT, A_beta) |
 | sizing | `make size` | build/design/opamp.toml, passives.toml, ladder.toml, decoder.toml, comparator.toml and csdn.toml; the committed copies in design/ are what the views use, and signoff checks that they equal the rebuilt ones |
-| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator, and the study cell isl_csdn_binary), benches/loop.spice, carry.spice and startup.spice |
+| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator, and the study cell isl_csdn_binary), benches/loop.spice, swing.spice, carry.spice and startup.spice |
 | layout | `make layout` | Magic Tcl in build/layout, GDS in build/gds |
 | sign-off | `make signoff` | `signoff run signoff/integrator.toml` |
 | benches outside signoff | `make check-benches`, or `.venv/bin/python -m islora.measure.run carry --corners ss_hot_fastrc --seeds 30` (`--csdn binary` for the binary-decoding study cell) | the carry and startup benches on the schematic netlist of isl_integrator, at chosen corners and seeds, in build/check or build/studies/csdn |
