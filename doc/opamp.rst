@@ -228,7 +228,7 @@ rules this sizing out.
 So the control sets the nominal quiescent current within 7 % of the prediction at every corner, and the supply fits the
 target with 3 to 8 uA to spare. The margin does not fit. On the schematic it is 54.5 degrees at
 ff_cold and ss_hot_fastrc, below both the 60-degree target and the 55-degree row. With the wiring of
-the first layout the model loses another 12 to 19 degrees. Two causes show in the nodal model:
+the first layout the model loses another 12 to 20 degrees. Two causes show in the nodal model:
 
 * Half of the output transconductance passes two poles of the control loop. At q, 23 uS drives about
   43 fF with the drawn wiring (86 MHz). At nb, 31 uS drives 40 fF (122 MHz).
