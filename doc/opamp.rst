@@ -292,7 +292,8 @@ the sized R at tt: 16 x 0.6 V / 250 kOhm, 38.4 uA.
 The deck first takes an AC point at that frequency. Its transient then steps at 10 ns or less, below
 the 2.2 Rc Cc where the resistor model's second root begins (design review, row 16). It discards the
 first 0.4 ms, where the DC term of a sine that starts at t = 0 decays with RF C, and keeps the last
-20 whole periods. The post script fits a constant and five harmonics to those samples by least
+20 whole periods. A run is void if OUT or the op-amp's Rc/Cc node nc leaves the supply by more than
+0.5 V. The post script fits a constant and five harmonics to those samples by least
 squares. It compares the fundamental with the AC transimpedance times the drive (gain_err_pct) and
 gives the total harmonic distortion (thd_pct).
 

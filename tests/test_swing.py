@@ -30,13 +30,14 @@ def uneven_time(periods=swing.PERIODS, per_period=200, start=swing.SETTLE, seed=
     return start + time / time[-1] * periods / SETTING.frequency
 
 
-def write_run(folder, time, value, transimpedance=1 / (2 * math.pi * 339447.7 * C), vdd=VDD):
-    """The two files the deck writes: the AC point with 1 uA, and the transient of OUT and VDD."""
+def write_run(folder, time, value, transimpedance=1 / (2 * math.pi * 339447.7 * C), vdd=VDD, nc=None):
+    """The two files the deck writes: the AC point with 1 uA, and the transient of OUT, VDD and the op-amp's nc."""
     out = f"v(out_{swing.CODE})"
     ac = complex(0, -transimpedance * swing.AC_DRIVE)
     (Path(folder) / swing.AC_FILE).write_text(f"frequency {out} {out}\n{SETTING.frequency:.12e} {ac.real:.12e} {ac.imag:.12e}\n")
-    rows = "\n".join(f"{t:.15e} {v:.12e} {vdd:.12e}" for t, v in zip(time, value))
-    (Path(folder) / swing.TRAN_FILE).write_text(f"time {out} v(vdd)\n{rows}\n")
+    nc = value if nc is None else nc
+    rows = "\n".join(f"{t:.15e} {v:.12e} {vdd:.12e} {n:.12e}" for t, v, n in zip(time, value, nc))
+    (Path(folder) / swing.TRAN_FILE).write_text(f"time {out} v(vdd) v(xop_{swing.CODE}.nc)\n{rows}\n")
 
 
 def figures(folder):
@@ -127,13 +128,15 @@ def test_coarse_transient_fails(tmp_path):
         figures(tmp_path)
 
 
+@pytest.mark.parametrize("net", ["out", "nc"])
 @pytest.mark.parametrize("level, voids", [(VDD + post.RAIL_MARGIN_V - 0.01, False), (VDD + post.RAIL_MARGIN_V + 0.01, True),
                                           (-post.RAIL_MARGIN_V + 0.01, False), (-post.RAIL_MARGIN_V - 0.01, True)])
-def test_out_beyond_the_supply_voids_the_run(tmp_path, level, voids):
+def test_a_net_beyond_the_supply_voids_the_run(tmp_path, net, level, voids):
     time = uneven_time()
     value = VDD / 2 + 0.6 * np.sin(2 * math.pi * SETTING.frequency * time)
-    value[50] = level
-    write_run(tmp_path, time, value)
+    planted = value.copy()
+    planted[50] = level
+    write_run(tmp_path, time, planted if net == "out" else value, nc=planted if net == "nc" else None)
     if voids:
         with pytest.raises(swing.SwingError, match=post.VOID):
             figures(tmp_path)

@@ -31,6 +31,9 @@ HARMONICS = 5
 STEP = 10e-9          # below 2.2 Rc Cc, where the resistor model's second root of a step begins (design review, row 16)
 SAMPLES_PER_PERIOD = 50
 
+# the op-amp's Rc/Cc node, where the resistor model's root shows first (design review, row 16)
+GUARDED = "nc"
+
 AC_FILE = "swing_ac.txt"
 TRAN_FILE = "swing_tran.txt"
 
@@ -61,12 +64,17 @@ def signal_value(setting):
     return f"0 ac {AC_DRIVE:g} sin(0 {setting.amplitude:.6g} {setting.frequency:.7g})"
 
 
+def guarded(out):
+    """The vector of the guarded op-amp node of the case whose output net is out."""
+    return f"v(xop_{out.removeprefix('out_')}.{GUARDED})"
+
+
 def control(setting, out):
     stop = SETTLE + PERIODS / setting.frequency
     return "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"ac lin 1 {setting.frequency:.7g} {setting.frequency:.7g}", f"wrdata {AC_FILE} v({out})",
-        f"tran {STEP:g} {stop:.9g} {SETTLE:g} {STEP:g}", f"wrdata {TRAN_FILE} v({out}) v(vdd)",
+        f"tran {STEP:g} {stop:.9g} {SETTLE:g} {STEP:g}", f"wrdata {TRAN_FILE} v({out}) v(vdd) {guarded(out)}",
         f"echo frequency_hz = {setting.frequency:.7g}", f"echo drive_ua = {setting.amplitude * 1e6:.6g}", ".endc"])
 
 
@@ -153,12 +161,13 @@ def figures(folder, setting=None):
     transimpedance = abs(complex(ac[0][1], ac[0][2])) / AC_DRIVE
     if transimpedance == 0:
         raise SwingError(f"{folder / AC_FILE}: v({out}) is 0 at {setting.frequency:g} Hz")
-    data = rows(folder / TRAN_FILE, ["time", f"v({out})", "v(vdd)"])
+    data = rows(folder / TRAN_FILE, ["time", f"v({out})", "v(vdd)", guarded(out)])
     vdd = sorted(row[2] for row in data)[len(data) // 2]
-    for value in (min(row[1] for row in data), max(row[1] for row in data)):
-        reason = post.outside_supply(f"v({out})", value, vdd, " in the swing transient")
-        if reason:
-            raise SwingError(f"{reason}: a {post.VOID}")
+    for column, net in ((1, f"v({out})"), (3, guarded(out))):
+        for value in (min(row[column] for row in data), max(row[column] for row in data)):
+            reason = post.outside_supply(net, value, vdd, " in the swing transient")
+            if reason:
+                raise SwingError(f"{reason}: a {post.VOID}")
     kept = window(data, setting.frequency)
     amplitudes, offset = harmonics([row[0] for row in kept], [row[1] for row in kept], setting.frequency)
     if amplitudes[0] == 0:

@@ -8,4 +8,6 @@ R1 first mid {r1}
 C1 first mid {c1}
 E2 second mid first mid {a2}
 Rout second OUT {rout}
+* nc stands for the real op-amp's Rc/Cc node, which the swing bench guards; it sits at mid
+Rnc nc mid 1k
 .ends isl_opamp
