@@ -298,8 +298,9 @@ squares. It compares the fundamental with the AC transimpedance times the drive 
 gives the total harmonic distortion (thd_pct).
 
 The figures below come from signoff's extracted cell (``signoff sim signoff/integrator.toml swing``).
-The figures have no rows yet; the swing rows of the specification belong to the integrator's own
-swing bench.
+``signoff run`` prints them under two stretch rows of the project, opamp_swing_gain (within +/- 1 %)
+and opamp_swing_thd (1 % or less). These rows gate nothing, because the swing rows of the
+specification belong to the integrator's own swing bench.
 
 .. list-table::
    :header-rows: 1
