@@ -73,11 +73,7 @@ def control():
 def read(path, header):
     """The one row of numbers of a wrdata file whose header is header (None where any name may stand)."""
     path = Path(path)
-    if not path.is_file():
-        raise CarryError(f"{path} is missing; the deck writes it with wrdata")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise CarryError(f"{path} is empty")
+    lines = post.wrdata_lines(path, CarryError)
 
     # a vector of another plot is written with the plot's name in front (op3.v(vout))
     names = [re.sub(r"^[a-z]+\d+\.(?=[vi]\()", "", word.lower()) for word in lines[0]]

@@ -93,11 +93,7 @@ def control(cases):
 def read(path, case):
     """Frequencies and complex columns of one wrdata file, keyed like QUANTITIES."""
     path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path} is missing; the deck writes it with wrdata")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise LoopError(f"{path} is empty")
+    lines = post.wrdata_lines(path, LoopError)
 
     expected = ["frequency"] + [case.vector(kind, name) for _, kind, name in QUANTITIES for _ in range(2)]
     header = lines[0]

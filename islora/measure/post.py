@@ -2,6 +2,7 @@
 
 import os
 import sys
+from pathlib import Path
 
 # A net more than this outside the supply is in no physical state of the block: the run fell on a non-physical
 # root of the kit's resistor model (CS/DN study, "The resistor model's root in a transient"), and is void.
@@ -16,6 +17,17 @@ def outside_supply(net, value, vdd, when=""):
         return None
     return (f"{net} reads {value:g} V{when} with VDD at {vdd:g} V, more than {RAIL_MARGIN_V:g} V outside the supply; "
             f"no physical state does that")
+
+
+def wrdata_lines(path, error):
+    """The non-empty lines of a wrdata file, split into words; error(message) when it is missing or empty."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing; the deck writes it with wrdata")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise error(f"{path} is empty")
+    return lines
 
 
 def main(bench, figures, error, argv=None):

@@ -86,11 +86,7 @@ def control():
 def read(path):
     """Rows of numbers of a wrdata file of this bench, with time rising from 0 and every net inside the supply."""
     path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"{path} is missing; the deck writes it with wrdata")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise StartupError(f"{path} is empty")
+    lines = post.wrdata_lines(path, StartupError)
 
     names = [word.lower() for word in lines[0]]
     if names != list(HEADER):

@@ -64,9 +64,9 @@ def signal_value(setting):
     return f"0 ac {AC_DRIVE:g} sin(0 {setting.amplitude:.6g} {setting.frequency:.7g})"
 
 
-def guarded(out):
-    """The vector of the guarded op-amp node of the case whose output net is out."""
-    return f"v(xop_{out.removeprefix('out_')}.{GUARDED})"
+def guarded(code=CODE):
+    """The vector of the guarded op-amp node in the bench's copy for code (the template's instance Xop_CODE)."""
+    return f"v(xop_{code}.{GUARDED})"
 
 
 def control(setting, out):
@@ -74,18 +74,14 @@ def control(setting, out):
     return "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"ac lin 1 {setting.frequency:.7g} {setting.frequency:.7g}", f"wrdata {AC_FILE} v({out})",
-        f"tran {STEP:g} {stop:.9g} {SETTLE:g} {STEP:g}", f"wrdata {TRAN_FILE} v({out}) v(vdd) {guarded(out)}",
+        f"tran {STEP:g} {stop:.9g} {SETTLE:g} {STEP:g}", f"wrdata {TRAN_FILE} v({out}) v(vdd) {guarded()}",
         f"echo frequency_hz = {setting.frequency:.7g}", f"echo drive_ua = {setting.amplitude * 1e6:.6g}", ".endc"])
 
 
 def rows(path, names):
     """The numeric rows of a wrdata file whose header is names."""
     path = Path(path)
-    if not path.is_file():
-        raise SwingError(f"{path} is missing; the deck writes it with wrdata")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise SwingError(f"{path} is empty")
+    lines = post.wrdata_lines(path, SwingError)
     if [word.lower() for word in lines[0]] != names:
         raise SwingError(f"{path}: the header reads {' '.join(lines[0])}, but the deck writes {' '.join(names)}")
     values = []
@@ -161,9 +157,9 @@ def figures(folder, setting=None):
     transimpedance = abs(complex(ac[0][1], ac[0][2])) / AC_DRIVE
     if transimpedance == 0:
         raise SwingError(f"{folder / AC_FILE}: v({out}) is 0 at {setting.frequency:g} Hz")
-    data = rows(folder / TRAN_FILE, ["time", f"v({out})", "v(vdd)", guarded(out)])
+    data = rows(folder / TRAN_FILE, ["time", f"v({out})", "v(vdd)", guarded()])
     vdd = sorted(row[2] for row in data)[len(data) // 2]
-    for column, net in ((1, f"v({out})"), (3, guarded(out))):
+    for column, net in ((1, f"v({out})"), (3, guarded())):
         for value in (min(row[column] for row in data), max(row[column] for row in data)):
             reason = post.outside_supply(net, value, vdd, " in the swing transient")
             if reason:
