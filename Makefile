@@ -47,14 +47,13 @@ layout: schematic
 signoff: size
 	signoff run signoff/integrator.toml
 
-# the carry and startup benches once at tt on the schematic netlist, which signoff is not given yet; a run that a
-# post script voids for a non-physical root of the resistor model counts as that bench's listed miss, and any
+# the carry and startup benches once at tt on the schematic netlist, which signoff is not given yet; a carry run
+# that its post script voids for a non-physical root of the resistor model counts as the listed miss, and any
 # other failure fails
 check-benches: schematic
 	$(PYTHON) -m islora.measure.run carry --corners tt --jobs 1 --out build/check \
 		--listed-miss islora:miss:integrator_second_state & \
-	$(PYTHON) -m islora.measure.run startup --corners tt --jobs 1 --out build/check \
-		--listed-miss islora:miss:rc_false_root; \
+	$(PYTHON) -m islora.measure.run startup --corners tt --jobs 1 --out build/check; \
 	startup=$$?; wait $$!; carry=$$?; [ $$carry -eq 0 ] && [ $$startup -eq 0 ]
 
 test:

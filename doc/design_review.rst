@@ -218,16 +218,16 @@ Row 15 is the second operating point that the offset study found, with its mecha
        10 ns) and Rd Cd (50 ns) against steps of up to 0.5 us. At tt the startup run's op-amp node nc
        jumped to -71 V and ran to -135 kV.
      - voids transient benches (startup now, swing and step later)
-     - Rc, Rz and Rd as MOSFETs in triode, which have no such root (a shunt would need about the
-       resistor's own conductance to remove it); until then the startup post script voids a run
-       with a net more than 0.5 V outside the supply.
-     - open (islora:miss:rc_false_root): the startup bench at tt is void, and with ideal resistors for
-       Rc, Rz and Rd the same deck reads 0.25 mV (CS/DN study, "The resistor model's root in a
-       transient"); tests/test_startup.py plants a net at -28.6 kV on the stand-in, and
-       tests/test_integrator.py keeps the supply ramp at tt that lands on the root as an xfail. An NMOS
-       Rc with its gate on VDD was tried for the op-amp. Its resistance spreads 8.1 times over the
-       corners, and it left the loop crossover at 14 MHz at ss_hot_fastrc in ngspice (op-amp design
-       notes, "Rc as a MOSFET"), so it needs a gate bias that tracks.
+     - Rc, Rz and Rd are res_high_po, whose body is a plain resistor in the kit's combined library, so
+       they have no such root. An NMOS Rc in triode with its gate on VDD was tried first, but its
+       resistance spread 8.1 times over the corners and left the loop crossover at 14 MHz at
+       ss_hot_fastrc (op-amp design notes, "Rc as a MOSFET"). The startup post script still voids a
+       run with a net more than 0.5 V outside the supply.
+     - the startup bench at tt on the schematic reads 0.25 mV after the ramp and 2.41 mV at the
+       input's peaks, as it did with ideal resistors for Rc, Rz and Rd, and the supply ramp at tt
+       with 0.25 us steps stays inside the supply (tests/test_integrator.py). The extracted op-amp
+       with Rc of res_high_po keeps a worst margin of 62.7 degrees at ss_hot_fastrc (op-amp design
+       notes, "Rc as res_high_po"). tests/test_startup.py plants a net at -28.6 kV on the stand-in.
 
 Figures of the plan that the project's runs correct
 ---------------------------------------------------

@@ -3,7 +3,7 @@ The op-amp, isl_opamp
 
 isl_opamp is the integrator's two-stage Miller op-amp. The first stage is a folded cascode with an
 NMOS input pair, as in the reference paper's op-amp (Márquez et al., Section 2.1.1), and the second
-is a common-source NMOS stage with a PMOS current-source load. Rc (res_xhigh_po) in series with Cc
+is a common-source NMOS stage with a PMOS current-source load. Rc (res_high_po) in series with Cc
 (cap_mim_m3_1) compensates the loop. The plan now asks for a class-AB output stage, to bring the
 integrator inside the supply row. Its first study is recorded below ("A class-AB output: first
 study"), and isl_opamp is still the class-A op-amp described here.
@@ -107,30 +107,82 @@ Predictions (design/opamp.toml) against the extracted cell in signoff's loop ben
      - phase margin with Cc halved, predicted / extracted (deg)
    * - tt
      - 104.9 / 107.1
-     - 32.8 / 30.1
-     - 69.2 / 70.5
-     - 45.0 / 44.2
+     - 29.3 / 26.7
+     - 69.2 / 69.9
+     - 43.1 / 42.2
    * - ss_hot
      - 100.9 / 104.8
-     - 24.0 / 24.7
-     - 72.5 / 74.2
-     - 46.8 / 48.9
+     - 24.0 / 21.5
+     - 72.5 / 73.4
+     - 46.9 / 46.5
    * - ff_cold
      - 108.7 / 107.5
-     - 46.7 / 37.4
-     - 64.0 / 66.5
-     - 42.2 / 38.9
+     - 36.8 / 33.7
+     - 66.0 / 66.0
+     - 39.5 / 37.1
    * - ss_hot_fastrc
      - 100.2 / 104.1
-     - 23.5 / 22.8
-     - 62.6 / 65.7
-     - 35.5 / 37.0
+     - 23.5 / 21.5
+     - 62.5 / 62.7
+     - 35.4 / 34.4
 
 The extracted margins with Cc halved come from signoff's fault run (build/signoff/integrator/faults/
-cc_halved/run). At ss_hot_fastrc the extracted crossover of 22.8 MHz is an f_t of 27 MHz. The DC gain
-is the loaded op-amp gain abs(vout / (v+ - v-)) at 1 Hz, least over the three codes of the bench.
+cc_halved/run). At ss_hot_fastrc the extracted crossover of 21.5 MHz is an f_t of 25.2 MHz, with the
+feedback factor of 0.85 that the model gives there. The DC gain is the loaded op-amp gain
+abs(vout / (v+ - v-)) at 1 Hz, least over the three codes of the bench.
 The tests compare the prediction without the wiring with ngspice on the netlisted schematic at tt
 (phase margin within 8 degrees, crossover within 25 %, supply current within 5 %).
+
+Rc as res_high_po
+-----------------
+
+Rc is a res_high_po of the kit's narrowest fixed width, 0.35 um, and 7.30 um long. In a transient, a
+res_xhigh_po in series with a capacitor has a second, non-physical root of each step's equations
+(design review, row 16), because the body of its model falls to zero at some tens to hundreds of
+volts. The body of res_high_po is a plain resistor in the kit's combined library, so Rc has no such
+root, and the CS/DN's Rz and Rd are res_high_po for the same reason. R, RF and every other resistor
+stay res_xhigh_po.
+
+The sizing reads Rc from ``high_po()`` in islora/devices/passives.py, which follows the kit's model
+card and corner parameters: 325 ohm per square (277 low, 370 high), one head of 345.8 ohm um over the
+width, the narrow-width term below 0.69 um, and a width that the process corner's poly bias moves by
+11 nm at ss and ff. Its temperature coefficient is +0.514e-3 per degree against 30 C, and ngspice
+applies it, where the res_xhigh_po body loses about 0.25 % per degree in the kit's equations and
+nothing in signoff's decks. The passives tests hold ``high_po()`` to ngspice within 1e-5 at tt,
+ss_hot and ff_cold. The search is unchanged, with Rc's length in steps of 0.1 um (about 100 ohm), and
+it keeps Cc at 21.5 um. The kit's generator draws the body in steps of 10 nm, so no length between
+them is asked for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Rc, res_high_po 0.35 by 7.30 um (kOhm)
+     - old Rc, res_xhigh_po 1.41 by 6.40 um, in signoff's decks (kOhm)
+   * - tt
+     - 8.23
+     - 9.50
+   * - ss_hot
+     - 9.34
+     - 10.91
+   * - ff_cold
+     - 7.08
+     - 8.08
+   * - ss_hot_fastrc
+     - 7.01
+     - 8.07
+
+The search places Rc where the old sizing did at ss_hot_fastrc (7.01 against 7.04 kOhm by the
+kit's equations), but the old cell was simulated with 8.07 kOhm there. The lower Rc moves the
+nulling zero up, so the extracted crossover at ss_hot_fastrc fell from 22.8 to 21.5 MHz, and f_t
+from 27 to 25.2 MHz, just above the 25 MHz target. The worst margin is 62.7 degrees at
+ss_hot_fastrc, inside the design target of 60 to 68 degrees, and Cc halved still takes every corner
+below the specification's 55 degrees (the table above, from ``signoff run signoff/integrator.toml``).
+
+Note that the loop bench solves a fresh operating point, which can land on a root of the bench's own
+res_xhigh_po RF and load. With Rc at 7.27 um it did so at ss_hot_fastrc (VCM's node at -85 V and OUT
+at 10.8 V), although Rc carries no DC current, while 7.25, 7.26, 7.28, 7.29, 7.30 and 7.40 um all
+solved to the physical point.
 
 Layout
 ------
@@ -278,8 +330,8 @@ The f_t target at ss_hot_fastrc is missed by almost half. The model predicts 33.
 the triode resistance at 12.6 kOhm, so it does not hold for this Rc.
 
 A gate bias that tracks the output device, a replica diode with a second diode above it, puts two
-NMOS VGS in series and leaves about 0.15 V for its current source at 1.62 V. It was not tried. Rc
-stays res_xhigh_po, and the transient root stays a listed miss (signoff/pending, islora:miss:rc_false_root).
+NMOS VGS in series and leaves about 0.15 V for its current source at 1.62 V. It was not tried,
+because Rc became a res_high_po (Rc as res_high_po, above).
 
 Swing
 -----
@@ -290,7 +342,7 @@ current at f_int(4095) at tt, 339.4 kHz. The current's amplitude is what 0.6 V a
 the sized R at tt: 16 x 0.6 V / 250 kOhm, 38.4 uA.
 
 The deck first takes an AC point at that frequency. Its transient then steps at 10 ns or less, below
-the 2.2 Rc Cc where the resistor model's second root begins (design review, row 16). It discards the
+the 2.2 Rc Cc where an Rc of res_xhigh_po had its second root (design review, row 16). It discards the
 first 0.4 ms, where the DC term of a sine that starts at t = 0 decays with RF C, and keeps the last
 20 whole periods. A run is void if OUT or the op-amp's Rc/Cc node nc leaves the supply by more than
 0.5 V. The post script fits a constant and five harmonics to those samples by least

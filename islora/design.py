@@ -11,6 +11,7 @@ PINS = {
     "pfet": ("d", "g", "s", "b"),
     "pfet_lvt": ("d", "g", "s", "b"),
     "res_xhigh_po": ("p", "n", "b"),
+    "res_high_po": ("p", "n", "b"),
     "cap_mim_m3_1": ("top", "bottom"),
 }
 
@@ -86,6 +87,7 @@ MODELS = {
     "pfet": "sky130_fd_pr__pfet_01v8",
     "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
+    "res_high_po": "sky130_fd_pr__res_high_po",
     "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
 }
 

@@ -17,6 +17,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"
 RES_XHIGH = "sky130_fd_pr__res_xhigh_po"
+RES_HIGH = "sky130_fd_pr__res_high_po"
 
 DEVICES = {"nfet": NFET, "pfet": PFET}
 

@@ -54,12 +54,9 @@ def test_fresh_operating_point_at_a_high_code_is_the_linear_one(netlist, tmp_pat
     assert abs(offset) < 0.3
 
 
-@pytest.mark.xfail(reason="islora:miss:rc_false_root: in a transient the op-amp's Rc with Cc has a second root of "
-                          "each step's equations past the zero of the res_xhigh_po model's body resistance, and the "
-                          "supply ramp at tt with 0.25 us steps lands on it (nc near 387 V at 12.2 us)", strict=True,
-                   raises=startup.StartupError)
 def test_supply_ramp_stays_inside_the_supply(netlist, tmp_path):
-    # the startup deck's code-0 supply ramp alone, with the trim code and the steps of the run that showed the root
+    # The startup deck's code-0 supply ramp alone, with the trim code and the steps of the run in which the op-amp's
+    # Rc of res_xhigh_po fell on its model's root (nc near 387 V at 12.2 us). Rc is res_high_po now.
     columns = " ".join(startup.HEADER[1:])
     done = run_control(tmp_path, "startup", "tt", None, [
         "set wr_singlescale", "set wr_vecnames", "alterparam code = 0", "alterparam trim = 31", "reset",

@@ -22,7 +22,7 @@ def test_layout_reaches_gds_with_every_port(tmp_path):
     tcl, gds, layout = opamp.write(DESIGN, tmp_path / "layout")
     script = tcl.read_text()
     assert "magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1" in script
-    assert "magic::gencell sky130::sky130_fd_pr__res_xhigh_po_" in script
+    assert "magic::gencell sky130::sky130_fd_pr__res_high_po_" in script
     labels = [label for label in magic.gds_labels(gds) if label.structure == "isl_opamp"]
     assert sorted(label.text for label in labels) == sorted(opamp.PORTS)
     assert {label.layer for label in labels} == {69}

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from islora import cli, kit
-from islora.devices.passives import mim, xhigh_po
+from islora.devices.passives import HIGH_PO_GRID, high_po, high_po_length, mim, xhigh_po
 from islora.sizing import passives
 
 DESIGN = passives.ROOT / "design/passives.toml"
@@ -191,7 +191,7 @@ def test_combined_library_still_leaves_the_body_at_25_c(devices_in_ngspice):
 
 RESISTOR_TEMPERATURE = ("islora:resistor_temperature: tool: ngspice does not apply the body temperature coefficient "
                         "of res_xhigh_po from the resbody model card of the kit's combined library, so signoff's "
-                        "decks read R, RF and Rc at their 25 C values")
+                        "decks read R and RF at their 25 C values")
 
 
 @pytest.mark.xfail(reason=RESISTOR_TEMPERATURE, strict=True)
@@ -199,6 +199,62 @@ def test_combined_library_gives_the_body_its_temperature_coefficient(devices_in_
     corner = kit.CORNERS["ss_hot"]
     simulated = devices_in_ngspice["ss_hot"]["res2"]
     assert simulated == pytest.approx(xhigh_po(1.41, 85.05, corner.passives, corner.temp), rel=0.01)
+
+
+# res_high_po, the resistor in series with a capacitor, against ngspice
+
+# the op-amp's Rc and the CS/DN's Rd and Rz as drawn, and one of each other fixed width
+HIGH_PO = [(0.35, 7.3), (0.35, 24.16), (0.35, 79.44), (0.69, 20.0), (1.41, 40.0), (2.85, 10.0), (5.73, 3.0)]
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_high_po_against_ngspice(tmp_path, name):
+    # +1 V and -1 V across each device, which a linear resistor reads alike
+    corner = kit.CORNERS[name]
+    lines = [f"* res_high_po one by one at {name}", kit.kit().header(corner)]
+    for index, (w, l) in enumerate(HIGH_PO):
+        for sign in ("p", "n"):
+            lines += [f"V{sign}{index} {sign}{index} 0 {1 if sign == 'p' else -1}",
+                      f"X{sign}{index} {sign}{index} 0 0 {kit.RES_HIGH} W={w} L={l} mult=1 m=1"]
+    lines += [".control", "op"]
+    for index in range(len(HIGH_PO)):
+        lines += [f"let res_p{index} = 1 / abs(i(Vp{index}))", f"let res_n{index} = 1 / abs(i(Vn{index}))",
+                  f"print res_p{index} res_n{index}"]
+    lines += [".endc", ".end"]
+    values = printed(ngspice(tmp_path, "high_po.spice", lines))
+    for index, (w, l) in enumerate(HIGH_PO):
+        expected = high_po(w, l, corner.passives, corner.temp, corner.process)
+        for sign in ("p", "n"):
+            key = f"res_{sign}{index}"
+            assert key in values, f"ngspice printed no {key} at {name}"
+            assert values[key] == pytest.approx(expected, rel=1e-5), (w, l, sign)
+
+
+def test_high_po_temperature_coefficient_by_hand():
+    # one 1 by 100 um device at tt: 32.86 kOhm at 27 C, 33.95 kOhm at 85 C and 31.93 kOhm at -40 C
+    for temp, value in ((27, 32.86e3), (85, 33.95e3), (-40, 31.93e3)):
+        assert high_po(1.0, 100.0, "typ", temp) == pytest.approx(value, abs=10)
+
+
+def test_high_po_width_follows_the_process():
+    # the kit's poly bias widens the body by 11 nm at ss and narrows it at ff
+    tt, slow, fast = (high_po(0.35, 10.0, "typ", 27, process) for process in ("tt", "ss", "ff"))
+    assert slow < tt < fast
+    assert tt / slow == pytest.approx(1 + 0.011 / (0.35 - 0.001 - 0.0672 * 0.34), rel=0.01)
+
+
+@pytest.mark.parametrize("value, w", [(8.2e3, 0.35), (25e3, 0.35), (80e3, 0.35), (10e3, 1.41)])
+def test_high_po_length_gives_the_value(value, w):
+    length = high_po_length(value, w)
+    assert length / HIGH_PO_GRID == pytest.approx(round(length / HIGH_PO_GRID), abs=1e-6)
+    per_um = high_po(w, 1.0) - high_po(w, 0.0)
+    assert abs(high_po(w, length) - value) <= per_um * HIGH_PO_GRID / 2 + 1e-6
+
+
+@pytest.mark.parametrize("passives, process", [("nokit", "tt"), ("typ", "nokit")])
+def test_high_po_refuses_an_unknown_corner(passives, process):
+    with pytest.raises(KeyError):
+        high_po(0.35, 10.0, passives, 27, process)
 
 
 # the body's temperature coefficient in each of the kit's libraries

@@ -27,6 +27,8 @@ def test_netlist_has_every_device_with_its_size(tmp_path):
             assert f"W={device.w * device.nf:g} " in line[1]
             assert f"L={device.l:g} " in line[1]
             assert line[1].endswith(f"m={device.m}")
+        elif device.kind.startswith("res_"):
+            assert f" sky130_fd_pr__{device.kind} W={device.w:g} L={device.l:g} " in line[1]
 
 
 def test_first_line_says_generated(tmp_path):

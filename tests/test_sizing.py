@@ -3,7 +3,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from islora import kit
 from islora.devices.lookup import TableError
+from islora.devices.passives import high_po
 from islora.sizing import opamp
 
 TABLES = opamp.ROOT / "build/tables"
@@ -32,6 +34,19 @@ def test_ft_target_at_ss_hot_fastrc(sized):
 def test_cc_halved_falls_below_the_row(sized):
     _, _, _, _, halved = sized
     assert min(prediction.pm_deg for prediction in halved) < opamp.PM_FLOOR
+
+
+def test_rc_is_res_high_po_with_its_value_at_every_corner(sized):
+    _, _, passives, predictions, _ = sized
+    data = tomllib.loads((opamp.ROOT / "design/opamp.toml").read_text())
+    rc = data["device"]["rc"]
+    assert rc["kind"] == "res_high_po"
+    assert (rc["w"], rc["l"]) == (passives.rc_width, passives.rc_length) and rc["w"] == opamp.RC_WIDTH
+    for prediction in predictions:
+        corner = kit.CORNERS[prediction.corner]
+        value = high_po(rc["w"], rc["l"], corner.passives, corner.temp, corner.process)
+        assert prediction.rc_ohm == pytest.approx(value, rel=1e-12)
+        assert data["predicted"][prediction.corner]["rc_ohm"] == pytest.approx(value, abs=0.5)
 
 
 def test_every_current_is_a_multiple_of_ibias(sized):

@@ -28,9 +28,10 @@ NMOS_ROW = ("m0", "mb2", "mb4", "mb8", "mb6", "mt", ("m1", "m2"), "m7", "m8", "m
 PMOS_ROW = ("mb1", "mb3", "mb5", "mb7", "m3", "m4", "m5", "m6", "m12")
 CAPACITOR = "cc"
 KIND = {name: "nfet" for entry in NMOS_ROW for name in ((entry,) if isinstance(entry, str) else entry)}
-KIND |= {name: "pfet" for name in PMOS_ROW} | {"rc": "res_xhigh_po", CAPACITOR: "cap_mim_m3_1"}
+KIND |= {name: "pfet" for name in PMOS_ROW} | {"rc": "res_high_po", CAPACITOR: "cap_mim_m3_1"}
 
 # kit limits
+RESISTORS = ("res_xhigh_po", "res_high_po")
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 MOS_W_MIN, MOS_L_MIN, RES_L_MIN = 0.42, 0.15, 0.5
 CAP_SIDE = (2.0, 30.0)
@@ -78,8 +79,8 @@ def check_sizes(path, devices):
     for device in devices.values():
         if device.kind in ("nfet", "pfet") and (device.w < MOS_W_MIN or device.l < MOS_L_MIN):
             raise DesignError(f"{path}: {device.name} is below the kit's {MOS_W_MIN} um width or {MOS_L_MIN} um length")
-        if device.kind == "res_xhigh_po":
-            if resistor_generator(device.w) is None:
+        if device.kind in RESISTORS:
+            if resistor_generator(device.kind, device.w) is None:
                 widths = ", ".join(f"{width:g}" for width in RESISTOR_WIDTHS)
                 raise DesignError(f"{path}: {device.name} must have one of the kit's widths {widths} um")
             if device.l < RES_L_MIN:
@@ -93,7 +94,7 @@ def check_sizes(path, devices):
 
 def check_nets(path, ports, devices):
     # every ring of a row joins one rail
-    grounds = {device.pins["b"] for device in devices.values() if device.kind in ("nfet", "res_xhigh_po")}
+    grounds = {device.pins["b"] for device in devices.values() if device.kind in ("nfet", *RESISTORS)}
     wells = {device.pins["b"] for device in devices.values() if device.kind == "pfet"}
     if len(grounds) != 1 or len(wells) != 1 or grounds == wells:
         raise DesignError(f"{path}: every NMOS and Rc body must share one net, and every PMOS body another")
@@ -103,10 +104,10 @@ def check_nets(path, ports, devices):
         raise DesignError(f"{path}: port {', '.join(absent)} is on no device")
 
 
-def resistor_generator(width):
+def resistor_generator(kind, width):
     for drawn, suffix in RESISTOR_WIDTHS.items():
         if abs(width - drawn) < 0.003:
-            return f"sky130_fd_pr__res_xhigh_po_{suffix}"
+            return f"sky130_fd_pr__{kind}_{suffix}"
     return None
 
 
@@ -148,8 +149,8 @@ def split(total, most):
 
 def device_units(device):
     pins = device.pins
-    if device.kind == "res_xhigh_po":
-        spec = Generated(resistor_generator(device.w), (
+    if device.kind in RESISTORS:
+        spec = Generated(resistor_generator(device.kind, device.w), (
             ("w", number(device.w)), ("l", number(device.l)), ("m", 1), ("nx", 1), ("guard", 1),
             ("full_metal", 1), ("viagt", 100)))
         return [Unit(device.name, spec, pins["p"], pins["n"], pins["n"], 1) for _ in range(device.m)]

@@ -11,8 +11,9 @@ same computation and each point could land on a non-physical root of the resisto
 sweep"). In a transient each time point starts from the one before, as the circuit does.
 
 The post script also holds every written net inside the supply (post.outside_supply): the nets on a
-res_xhigh_po whose only other connection is a capacitor or a transistor's source are the ones where the kit's
-resistor model has non-physical roots, kilovolts away, and a run that reaches one is void.
+res_xhigh_po whose only other connection is a transistor's source are the ones where the kit's resistor model has
+non-physical roots, kilovolts away, and a run that reaches one is void. The nets between a resistor and a capacitor
+had such roots too until their resistors became res_high_po, and they stay guarded.
 """
 
 import math
@@ -26,9 +27,9 @@ RAMP_S = 20e-6
 # from 0 with IBIAS. VOUT needs several RF C (30 us) more, but X - Y hardly depends on it.
 SETTLE_S = 20e-6
 RAMP_STOP_S = RAMP_S + SETTLE_S
-# The largest time step. 0.5 us read the same to 0.01 mV as 50 ns in a first version of the sweep. Steps this long
-# leave the compensation networks' resistors a non-physical root (CS/DN study, "The resistor model's root in a
-# transient"), which read() catches; 1 us fell on it at tt in the X loop, 0.5 us in the op-amp.
+# The largest time step. 0.5 us read the same to 0.01 mV as 50 ns in a first version of the sweep. With res_xhigh_po
+# in the compensation networks, steps this long met a non-physical root of its model (CS/DN study, "The resistor
+# model's root in a transient"), which read() catches; 1 us fell on it at tt in the X loop, 0.5 us in the op-amp.
 STEP_S = 0.5e-6
 RAMP_CODES = (0, 4095)
 SWEEP_CODE = 4095
@@ -49,8 +50,8 @@ TIME_TOLERANCE_S = 1e-12
 OFFSET_TOLERANCE_V = 1e-6
 
 PROBE = "v(xdut.x)"
-# nets on a res_xhigh_po with no other DC path but a capacitor or a source: the damping and compensation nodes of
-# the X loop, the op-amp's Rc node, and the sources of the X stage and the P reference
+# nets on a resistor with no other DC path but a capacitor or a source: the damping and compensation nodes of the
+# X loop, the op-amp's Rc node, and the sources of the X stage and the P reference
 GUARDED = ("v(xdut.xcsdn.xd)", "v(xdut.xcsdn.ez)", "v(xdut.xcsdn.sxn)", "v(xdut.xcsdn.sxp)", "v(xdut.xcsdn.spref)",
            "v(xdut.xopamp.nc)")
 HEADER = ("time", PROBE, "v(vcm)", "v(vin)", "v(vin_source)", "v(vdd)") + GUARDED

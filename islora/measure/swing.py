@@ -28,10 +28,10 @@ AC_DRIVE = 1e-6
 SETTLE = 400e-6
 PERIODS = 20
 HARMONICS = 5
-STEP = 10e-9          # below 2.2 Rc Cc, where the resistor model's second root of a step begins (design review, row 16)
+STEP = 10e-9          # below 2.2 Rc Cc, where an Rc of res_xhigh_po had a second root of a step (design review, row 16)
 SAMPLES_PER_PERIOD = 50
 
-# the op-amp's Rc/Cc node, where the resistor model's root shows first (design review, row 16)
+# the op-amp's Rc/Cc node, where an Rc of res_xhigh_po showed its model's root first (design review, row 16)
 GUARDED = "nc"
 
 AC_FILE = "swing_ac.txt"

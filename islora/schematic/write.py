@@ -22,6 +22,7 @@ SYMBOLS = {
     "pfet": ("pfet_01v8.sym", {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}),
     "pfet_lvt": ("pfet_01v8_lvt.sym", {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}),
     "res_xhigh_po": ("res_xhigh_po.sym", {"p": (0, -30), "n": (0, 30), "b": (-20, 0)}),
+    "res_high_po": ("res_high_po.sym", {"p": (0, -30), "n": (0, 30), "b": (-20, 0)}),
     "cap_mim_m3_1": ("cap_mim_m3_1.sym", {"top": (0, -30), "bottom": (0, 30)}),
 }
 OUTPUTS = {"OUT", "CMP", "VOUT"}
@@ -37,8 +38,8 @@ def attributes(device):
                 f"ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
                 f"as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
                 f"nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
-    if kind == "res_xhigh_po":
-        return f"name=R{name[1:].upper()} W={device.w:g} L={device.l:g} model=res_xhigh_po spiceprefix=X mult={m}"
+    if kind in ("res_xhigh_po", "res_high_po"):
+        return f"name=R{name[1:].upper()} W={device.w:g} L={device.l:g} model={kind} spiceprefix=X mult={m}"
     return f"name=C{name[1:].upper()} model=cap_mim_m3_1 W={device.w:g} L={device.l:g} MF={m} spiceprefix=X"
 
 

@@ -63,6 +63,8 @@ class Sizes:
     follower_units: int = 3
     tail_units: int = 4
     p_bias: tuple = (4.0, 2.0)
+    # Rd and Rz sit in series with capacitors, so they are res_high_po, whose model has no false root in a transient
+    high_po_w: float = 0.35
     # X loop damping from X to Y
     damping_r: float = 25e3
     damping_c_side: float = 31.5
@@ -87,6 +89,10 @@ def resistor_length(value, w, passives_corner="typ"):
         middle = (low + high) / 2
         low, high = (middle, high) if passives.xhigh_po(w, middle, passives_corner) < value else (low, middle)
     return round(round((low + high) / 2 / 0.005) * 0.005, 3)
+
+
+def series_resistor(name, p, n, value, w):
+    return Device(name, "res_high_po", {"p": p, "n": n, "b": "VSS"}, w, passives.high_po_length(value, w), 1, 1)
 
 
 def fet(kind, name, drain, gate, source, body, size, m=1):
@@ -150,7 +156,6 @@ def bias(sizes):
 def x_stage(sizes):
     rw, rl = sizes.resistor_w, degeneration_length(sizes)
     side = sizes.damping_c_side
-    damping = resistor_length(sizes.damping_r, rw)
     return [
         nfet("mxn", "xn", "gn", "sxn", sizes.n_copy),
         resistor("rxn", "sxn", "VSS", rw, rl),
@@ -160,7 +165,7 @@ def x_stage(sizes):
         pfet("mxpc", "X", "vcasp", "xp", sizes.p_cascode),
 
         # damping of the X loop
-        resistor("rd", "X", "xd", rw, damping),
+        series_resistor("rd", "X", "xd", sizes.damping_r, sizes.high_po_w),
         capacitor("cd", "xd", "VCM", side),
 
         # error amplifier: X on the diode side, so eo rises with X
@@ -169,7 +174,7 @@ def x_stage(sizes):
         fet("pfet_lvt", "mea2", "eo", "VCM", "tail", "tail", sizes.pair),
         nfet("mea3", "ea1", "ea1", "VSS", sizes.load),
         nfet("mea4", "eo", "ea1", "VSS", sizes.load),
-        resistor("rz", "eo", "ez", sizes.resistor_w, resistor_length(sizes.compensation_r, sizes.resistor_w)),
+        series_resistor("rz", "eo", "ez", sizes.compensation_r, sizes.high_po_w),
         capacitor("cc", "ez", "VSS", sizes.compensation_c_side),
 
         # follower on the N gate line, in its own well
@@ -411,8 +416,15 @@ def chain(drawn, corner, resistance):
 
 
 def resistor_values(sizes, corner, resistance=passives.xhigh_po):
-    return {device.name: resistance(device.w, device.l, corner.passives, corner.temp)
-            for device in core_devices(sizes) if device.kind == "res_xhigh_po"}
+    """Every resistor of the core at a corner, res_xhigh_po by resistance and res_high_po by the kit's equations,
+    which ngspice applies in whole."""
+    values = {}
+    for device in core_devices(sizes):
+        if device.kind == "res_xhigh_po":
+            values[device.name] = resistance(device.w, device.l, corner.passives, corner.temp)
+        elif device.kind == "res_high_po":
+            values[device.name] = passives.high_po(device.w, device.l, corner.passives, corner.temp, corner.process)
+    return values
 
 
 def resistor_sigma(device, resistance, corner):
@@ -668,11 +680,12 @@ class Core:
                 continue
             if device.kind in TABLE_DEVICE:
                 stamp_mos(self.net, device, self.figures.get(device.name))
-            elif device.kind == "res_xhigh_po":
+            elif device.kind in ("res_xhigh_po", "res_high_po"):
                 p, n = device.pins["p"], device.pins["n"]
                 self.net.branch(self.net.g, p, n, 1 / values[device.name])
-                end = (POLY_SUBSTRATE * POLY_SUBSTRATE_SCALE[corner.passives] * (device.w - 0.056)
-                       * (device.l + HEAD_LENGTH) / 2)
+                width = (device.w - 0.056 if device.kind == "res_xhigh_po"
+                         else passives.high_po_width(device.w, corner.process))
+                end = POLY_SUBSTRATE * POLY_SUBSTRATE_SCALE[corner.passives] * width * (device.l + HEAD_LENGTH) / 2
                 self.net.branch(self.net.c, p, "VSS", end)
                 self.net.branch(self.net.c, n, "VSS", end)
             else:
@@ -877,6 +890,8 @@ def predict(sizes, corner_name, tables, mismatch, inputs, resistance=passives.xh
     return {
         "r_input_ohm": r_input,
         "degeneration_ohm": values["rxn"],
+        "damping_ohm": values["rd"],
+        "compensation_ohm": values["rz"],
         "fint_4095_khz": inputs.fint_4095[corner_name] / 1e3,
         "pole_mhz": pole / 1e6,
         "peaking_db": 20 * math.log10(peaking),
@@ -987,7 +1002,8 @@ DESCRIPTIONS = (
     "# n_copy_margin_high_v, p_copy_margin_v: the copy's own VDS less its vdsat, the N copy at VIN = VCM + 0.6 V,",
     "#   where the cascode gate leaves it least, and the P copy at any input; below zero the copy is in triode",
     "# unit_current_*: the N copy's current at the input's peaks, source_drop_most_v across its resistor then;",
-    "#   r_input_ohm and degeneration_ohm by the kit's equations; supply_ua by the mirror ratios",
+    "#   r_input_ohm, degeneration_ohm, damping_ohm (Rd) and compensation_ohm (Rz) by the kit's equations;",
+    "#   supply_ua by the mirror ratios",
     "# dnl_DECODING_C_sigma_lsb: DNL sigma at the MSB carry C/C+1 from unit_gain_sigma_pct, for the pointer decoder",
     "#   (the unit's own error) and the reference paper's binary decoding (isl_csdn_binary, 256 LSB a unit times",
     "#   the root of the units that switch plus 255/256 of unit 0); the ladder's carries are in design/ladder.toml",

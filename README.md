@@ -1,8 +1,8 @@
 # Islora
 
 Islora is a Python sizing tool that takes an analog block from equations to an extracted,
-corner-checked layout on the SkyWater SKY130 PDK (nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_xhigh_po at 1.8 V). The first block is isl_integrator, the 12-bit programmable active-RC
+corner-checked layout on the SkyWater SKY130 PDK (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po
+and res_high_po at 1.8 V). The first block is isl_integrator, the 12-bit programmable active-RC
 integrator of the CMOS quadrature signal generator for impedance spectroscopy (Márquez et al.,
 "A CMOS Self-Contained Quadrature Signal Generator for SoC Impedance Spectroscopy", Sensors 2018,
 Section 2.1). The second, for a later release, is a delta-sigma modulator that reuses it.
@@ -18,11 +18,10 @@ On a fresh machine these two commands do all set-up and work:
 
 `make` alone builds the views and signs them off, once `.venv` exists. signoff is not given the
 schematic netlist of isl_integrator yet, because one carry sample takes 11 to 14 minutes on one core
-and the locked rows ask for 64 of them, and the startup bench's runs are void on a root of the
-resistor model (signoff/pending, islora:integrator_in_signoff and islora:miss:rc_false_root). CI
-runs the carry and startup benches once at tt outside signoff instead; a startup run voided on that
-root counts as the listed miss, and any other failure fails. The steps can be run one
-at a time:
+and the locked rows ask for 64 of them (signoff/pending, islora:integrator_in_signoff). CI runs the
+carry and startup benches once at tt outside signoff instead; a carry run voided on a non-physical
+root of the resistor model counts as the listed miss (islora:miss:integrator_second_state), and any
+other failure fails. The steps can be run one at a time:
 
 | step | command | result |
 |---|---|---|
