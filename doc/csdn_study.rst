@@ -15,7 +15,7 @@ The circuit
 -----------
 
 ``islora size csdn`` writes design/csdn.toml, and the schematic writer joins it with design/ladder.toml
-and design/decoder.toml into xschem/isl_csdn.sch (840 devices).
+and design/decoder.toml into xschem/isl_csdn.sch (658 devices).
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,12 @@ and design/decoder.toml into xschem/isl_csdn.sch (840 devices).
      - 3.5 uA each
    * - switch gates
      - one inverter per switch gate, powered from the cascode line (vcasn or vcasp) on one side, so a
-       selected switch is the unit's cascode and an unselected one is off
+       selected switch is the unit's cascode and an unselected one is off. The gates of unit 15's OUT
+       switches and unit 0's DUMP switches, which no code selects, are tied off.
      -
+   * - pointer decoder
+     - 64 static CMOS gates of 0.42/0.15 and 0.84/0.15 devices, described below
+     - leakage only
    * - bias
      - IBIAS gate units (nfet 4.35/2, 2 uA each), a pfet 4/2 bias line, the P reference diode at I_B,
        and the two cascode lines, each a cascode diode on a resistor
@@ -56,6 +60,34 @@ and design/decoder.toml into xschem/isl_csdn.sch (840 devices).
 
 By the mirror ratios the CS/DN draws 85.4 uA at every corner, so with the op-amp's 152 uA the block is
 over the 200 uA row until the op-amp gets its class-AB output stage.
+
+The pointer decoder turns D[11:8] = k into the thermometer T_j = (k > j) for j = 0 to 14, and each
+unit's three selects come from it:
+
+======  ==========================================  ===========
+select  unit u takes                                asserted at
+======  ==========================================  ===========
+OUT     T_u, tied off for unit 15                   k > u
+DUMP    the complement of T_(u-1), tied off for     k < u
+        unit 0
+LAD     T_(u-1) and not T_u                         k = u
+======  ==========================================  ===========
+
+With j = 4a + b, T_j = G_a + G_(a-1) L_b, where G_a is high when D11 D10 exceeds a and L_b when D9 D8
+exceeds b. After a predecode of six gates each bit is one NAND2, NOR2 or OAI21 with an inverter for
+its complement, and the ladder select of units 1 to 14 is a NAND2 of OUTB_u and OUT_(u-1) with an
+inverter. Units 0 and 15 need no ladder gate, because their LAD is OUTB0 and OUT14. That makes 200
+devices in the decoder and 184 in the switch drivers, where a decoder with a driver for each of the 96
+selects had 376 and 192.
+
+LAD_u is made from the same nets that drive the unit's OUT and DUMP switches, so for any levels of
+T_u and T_(u-1) at least one destination is selected, and two only with T_u high and T_(u-1) low,
+which no code gives. During a code change static CMOS cannot exclude that pair, since the two bits
+come from different gates and can glitch for a gate delay when more than one bit of D[11:8] changes,
+and the ladder select follows a change of T_u two gate delays later. The switch gates see the same
+levels as before at all 16 codes, which tests/test_decoder.py checks at switch level through the
+drivers of the joined cell and in ngspice at four corners. No net drives more than six gate inputs,
+the switch drivers included (d11b, OUTB3 and OUTB11), where the earlier decoder's d11b drove 14.
 
 Two facts of the kit shaped the X loop. A pfet_01v8 needs 1.17 V of VSG for 2 uA at W/L = 4/2 at tt, so
 a pfet_01v8 pair at VCM would need its tail above VDD; the error amplifier therefore uses the
@@ -276,10 +308,10 @@ The binary decoding
 
 isl_csdn_binary is the study cell of the reference paper's decoding: the same core, units and ladder as
 isl_csdn, with D[11:8] bit b switching a group of 2^(b-8) units between OUT and DUMP and unit 0 always
-on the ladder, so its full scale is the pointer decoder's. Its decoder keeps the pointer decoder's ports
-(four inverters for each grouped unit, and the constant selects from inverters with their input on a
-rail), and tests/test_csdn_binary.py checks every unit's switch gates in one operating point. It is
-never signed off. The benches run on it through::
+on the ladder, so its full scale is the pointer decoder's. Its decoder has an output for each of the 96
+unit selects (four inverters for each grouped unit, and the constant selects from inverters with their
+input on a rail), so its cell keeps all 192 switch drivers, and tests/test_csdn_binary.py checks every
+unit's switch gates in one operating point. It is never signed off. The benches run on it through::
 
     .venv/bin/python -m islora.measure.run carry --corners tt ss_hot --csdn binary --out build/studies/binary
 
@@ -348,6 +380,39 @@ startup sample now takes 104 to 140 s, about 45 s of it the six operating points
 The locked rows ask for 64 carry samples and the project rows for 34 startup runs, which at these
 times is about 10 hours and 1 hour of CPU, against CI's hour on two cores, so the netlist is not yet
 given to signoff; make check-benches runs one nominal carry and one startup run at tt in CI instead.
+
+The decoder of 64 gates took 184 devices out of the netlist, which shortens the load and every Newton
+iteration. One operating point of isl_integrator's schematic netlist at tt with the sources of the
+carry bench, TRIM = 100000 and CAL low, in a deck of its own (ngspice 45, `set ngbehavior=hsa`,
+`set ng_nomodcheck`, one thread, `op` and `rusage all`, two decks at once on the shared machine, three
+runs of each deck at code 2048 and one at the other codes):
+
+==================================  ========================  ===============================
+figure                              earlier decoder           pointer decoder of 64 gates
+==================================  ========================  ===============================
+devices in isl_csdn                 842                       658
+devices in isl_integrator           890                       706
+circuit equations                   4,770                     3,758
+elapsed time less the analysis      4.6 to 5.3 s              4.2 s
+fresh operating point, code 2048    1,476 iterations,         97 iterations, 0.25 s, on the
+                                    3.4 to 4.0 s              resistor model's root (void)
+fresh operating point, code 2047    1,507 iterations, 4.9 s   1,831 iterations, 4.4 s
+fresh operating point, code 4095    1,616 iterations, 4.5 s   1,361 iterations, 2.9 s
+fresh operating point, code 1024    1,696 iterations, 6.4 s   1,496 iterations, 3.6 s
+from a nodeset, code 2048           33 iterations,            33 iterations, 0.68 to 0.70 s
+                                    0.93 to 1.03 s
+==================================  ========================  ===============================
+
+The nodeset holds the 113 nets of the op-amp, of the CS/DN's analog part and of R and RF, taken from
+the earlier netlist's fresh solution at code 2048, and both netlists settle on that solution (VOUT
+0.9156905 V, X 0.8997917 V). There each iteration costs about 30 % less, 21 ms against 28 to 31 ms.
+The fresh operating point at code 2048 of the new netlist took another path and settled on the
+resistor model's root, with the P copies' sources at -28.6 kV and VOUT at 0.01 V, which is the listed
+miss islora:miss:integrator_second_state. A nominal carry run at tt, two at once, took 178 s on the
+earlier netlist and 138 s on the new one, and both are void on such a root, the earlier at code 3841
+and the new at code 511 (VOUT at 2.63 V). The decoder changes which fresh operating points fall on a
+root but does not remove the miss, which a nodeset of the analog nets (Islora architecture, How the
+benches solve, rule 3) is to remove.
 
 Not done
 --------

@@ -17,10 +17,20 @@ CODE = 0b0101
 def test_cell_is_the_csdn_with_the_binary_decoding():
     pointer, binary = write.csdn_design(), write.csdn_binary_design()
     assert binary.cell == "isl_csdn_binary" and binary.ports == pointer.ports
-    core = {name for name in pointer.devices if not name.startswith("dec_")}
-    assert core == {name for name in binary.devices if not name.startswith("dec_")}
-    assert all(binary.devices[name] == pointer.devices[name] for name in core)
+    core = {name for name in binary.devices if not name.startswith("dec_")}
     assert len([name for name in binary.devices if name.startswith("dec_")]) == len(decoder.binary_decoder_devices())
+
+    # the pointer cell leaves out the drivers of its constant selects, unit 15's OUT and unit 0's DUMP, and ties
+    # those switch gates off
+    dropped = {f"md{side}{tag}{unit}_{kind}" for side in "np" for kind in "np" for tag, unit in (("o", 15), ("d", 0))}
+    tied = {"gno15": "VSS", "gpo15": "VDD", "gnd0": "VSS", "gpd0": "VDD"}
+    assert {name for name in pointer.devices if not name.startswith("dec_")} == core - dropped
+    selects = {select.lower(): net if net in ("VDD", "VSS") else net.lower() for select, net in decoder.WIRING.items()}
+    for name in core - dropped:
+        ours, theirs = pointer.devices[name], binary.devices[name]
+        assert (ours.kind, ours.w, ours.l, ours.nf, ours.m) == (theirs.kind, theirs.w, theirs.l, theirs.nf, theirs.m)
+        expected = {pin: selects.get(net, tied.get(net, net)) for pin, net in theirs.pins.items()}
+        assert ours.pins == expected, name
 
 
 def test_committed_schematic_is_the_rendered_cell(tmp_path):

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from islora import design, kit
-from islora.sizing import decoder
+from islora.schematic import write
+from islora.sizing import csdn, decoder
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -20,21 +21,24 @@ LEAKAGE_PER_GATE = 1e-9
 
 
 def rule_of(levels):
-    return {net: levels[net] for net in decoder.OUTPUTS}
+    return {net: levels[net] for net in decoder.UNIT_SELECTS}
 
 
 # gate builders
 
-@pytest.mark.parametrize("kind, width", [("nand", 2), ("nand", 3), ("nor", 2), ("nor", 3)])
+TRUTH = {"nand": lambda bits: 1 - all(bits), "nor": lambda bits: 1 - any(bits),
+         "oai": lambda bits: 1 - ((bits[0] or bits[1]) and bits[2])}
+
+
+@pytest.mark.parametrize("kind, width", [("nand", 2), ("nand", 3), ("nor", 2), ("nor", 3), ("oai", 3)])
 def test_gate_builders_switch_as_their_truth_table(kind, width):
     inputs = tuple(f"A{index}" for index in range(width))
-    devices = (decoder.nand if kind == "nand" else decoder.nor)("gate", inputs, "Y")
+    devices = {"nand": decoder.nand, "nor": decoder.nor, "oai": decoder.oai}[kind]("gate", inputs, "Y")
     assert len(devices) == 2 * width
     assert decoder.check_structure(devices, inputs, ("Y",)) == []
     for code in range(2 ** width):
-        bits = {net: code >> index & 1 for index, net in enumerate(inputs)}
-        expected = 1 - all(bits.values()) if kind == "nand" else 1 - any(bits.values())
-        assert decoder.evaluate(devices, bits)["Y"] == expected
+        bits = [code >> index & 1 for index in range(width)]
+        assert decoder.evaluate(devices, dict(zip(inputs, bits)))["Y"] == TRUTH[kind](bits), (kind, bits)
 
 
 def test_inverter_and_wrong_widths():
@@ -44,6 +48,10 @@ def test_inverter_and_wrong_widths():
         decoder.nand("gate", ("A",), "Y")
     with pytest.raises(decoder.StructureError):
         decoder.nor("gate", ("A", "B", "C", "D"), "Y")
+    with pytest.raises(decoder.StructureError):
+        decoder.oai("gate", ("A", "B"), "Y")
+    with pytest.raises(decoder.StructureError):
+        decoder.oai("gate", ("A", "B", "C", "D"), "Y")
 
 
 # the cell's gate list
@@ -63,10 +71,32 @@ def test_cell_is_clean_static_cmos():
 def test_gate_count_and_depth():
     gates = decoder.decoder_gates()
     depth = decoder.levels(gates)
-    assert len(gates) == 114
-    assert len(decoder.decoder_devices()) == 376
-    assert max(depth[net] for net in decoder.OUTPUTS) == 6
+    assert len(gates) == 64
+    assert len(decoder.decoder_devices()) == 200
+    assert max(depth[net] for net in decoder.OUTPUTS) == 7
     assert len({gate.output for gate in gates}) == len(gates)
+
+
+def test_ports_and_wiring():
+    assert len(decoder.OUTPUTS) == 58 and len(set(decoder.OUTPUTS)) == 58
+    assert decoder.PORTS[:2] == ("VDD", "VSS")
+    wiring = decoder.WIRING
+    assert set(wiring) == set(decoder.UNIT_SELECTS)
+    # every output is behind some unit select, and only the constant selects are on a rail
+    assert set(wiring.values()) == set(decoder.OUTPUTS) | {"VDD", "VSS"}
+    assert {select for select, net in wiring.items() if net in ("VDD", "VSS")} == {"OUT15", "OUTB15", "DUMP0", "DUMPB0"}
+    assert (wiring["OUT15"], wiring["OUTB15"], wiring["DUMP0"], wiring["DUMPB0"]) == ("VSS", "VDD", "VSS", "VDD")
+    for unit in range(1, 16):
+        assert (wiring[f"DUMP{unit}"], wiring[f"DUMPB{unit}"]) == (f"OUTB{unit - 1}", f"OUT{unit - 1}")
+    assert (wiring["LAD0"], wiring["LADB0"], wiring["LAD15"], wiring["LADB15"]) == ("OUTB0", "OUT0", "OUT14", "OUTB14")
+
+
+def test_fanout():
+    loads = decoder.fanout(decoder.decoder_devices())
+    assert max(loads.values()) == decoder.FANOUT == 6
+    assert sorted(net for net, count in loads.items() if count == 6) == ["OUTB11", "OUTB3", "d11b"]
+    # OUT0: its inverter, LADB1, and the drivers of OUT0, DUMP1 and LAD0
+    assert loads["OUT0"] == 5
 
 
 def test_pointer_rule_is_one_hot():
@@ -80,9 +110,22 @@ def test_pointer_rule_is_one_hot():
 
 def test_switch_model_agrees_with_pointer_rule_at_every_code():
     devices = decoder.decoder_devices()
+    assert decoder.check(devices) == []
     for code in CODES:
         values = decoder.evaluate(devices, decoder.code_inputs(code))
-        assert {net: values[net] for net in decoder.OUTPUTS} == rule_of(decoder.pointer_rule(code)), code
+        assert decoder.unit_levels(values) == rule_of(decoder.pointer_rule(code)), code
+
+
+def test_ladder_select_is_one_hot_for_any_pair_of_thermometer_levels():
+    # OUT5 and OUT4 forced to every pair of levels at the ladder gates of unit 5: LAD5 is asserted exactly when
+    # neither OUT5 nor DUMP5 (OUTB4) is, and two selects need T5 high with T4 low, which no code gives
+    gates = [gate for gate in decoder.decoder_gates() if gate.output in ("LADB5", "LAD5")]
+    devices = [device for gate in gates for device in decoder.expand(gate)]
+    for out, below in ((0, 0), (0, 1), (1, 1), (1, 0)):
+        values = decoder.evaluate(devices, {"OUT5": out, "OUTB5": 1 - out, "OUT4": below, "OUTB4": 1 - below})
+        dump = 1 - below
+        assert values["LAD5"] == int(not out and not dump) and values["LADB5"] == 1 - values["LAD5"]
+        assert out + dump + values["LAD5"] == (2 if (out, below) == (1, 0) else 1)
 
 
 # the reference paper's binary decoding (study cell isl_csdn_binary)
@@ -105,10 +148,10 @@ def test_binary_rule_by_hand():
 
 def test_switch_model_agrees_with_binary_rule_at_every_code():
     devices = decoder.binary_decoder_devices()
-    assert not decoder.check_structure(devices)
+    assert not decoder.check_structure(devices, outputs=decoder.UNIT_SELECTS)
     for code in CODES:
         values = decoder.evaluate(devices, decoder.code_inputs(code))
-        assert {net: values[net] for net in decoder.OUTPUTS} == rule_of(decoder.binary_rule(code)), code
+        assert decoder.unit_levels(values, decoder.BINARY_WIRING) == rule_of(decoder.binary_rule(code)), code
 
 
 def test_binary_decoding_differs_from_the_pointer_at_a_carry():
@@ -128,7 +171,7 @@ def test_every_missing_device_is_caught():
 
 def test_floating_gate_input_is_caught():
     devices = decoder.decoder_devices()
-    index = next(index for index, device in enumerate(devices) if device.name == "p5_mn0")
+    index = next(index for index, device in enumerate(devices) if device.name == "out5_mn0")
     pins = devices[index].pins | {"g": "g0_open"}
     devices[index] = replace(devices[index], pins=pins)
     problems = decoder.check_structure(devices)
@@ -151,6 +194,36 @@ def test_pass_device_and_wrong_body_are_caught():
     assert decoder.check_structure(devices + [decoder.nfet("pass", "OUT3", "D9", "OUT4")])
     devices[0] = replace(devices[0], pins=devices[0].pins | {"b": "VDD"})
     assert decoder.check_structure(devices)
+
+
+def test_wrong_logic_or_wiring_is_caught():
+    devices = decoder.decoder_devices()
+    # the low term of OUT5 swapped for that of OUT6: T5 = G1 + G0 L2 differs from the pointer at code 6
+    swapped = [replace(device, pins=device.pins | {"g": "lb2"}) if device.name in ("out5_mn1", "out5_mp1") else device
+               for device in devices]
+    assert decoder.check_structure(swapped) == []
+    problems = decoder.check(swapped)
+    assert problems and all(problem.startswith("code 6:") for problem in problems), problems
+    assert "OUT5 = 0" in problems[0] and "DUMP6 = 1" in problems[0]
+    # unit 5's ladder select on unit 6's
+    wiring = decoder.WIRING | {"LAD5": "LAD6", "LADB5": "LADB6"}
+    problems = decoder.check(devices, wiring)
+    assert [problem.split(":")[0] for problem in problems] == ["code 5", "code 6"]
+    wiring = decoder.WIRING | {"DUMP3": "OUTB2_open"}
+    assert decoder.check(devices, wiring) == ["OUTB2_open: wired to a unit select but no net of the decoder"]
+    wiring = {select: net for select, net in decoder.WIRING.items() if select != "LADB7"}
+    assert decoder.check(devices, wiring) == ["LADB7: unit select wired to nothing"]
+
+
+def test_fanout_just_past_the_limit_is_caught():
+    devices = decoder.decoder_devices()
+    assert decoder.check(devices) == []
+    spare = devices + decoder.inverter("spare", "d11b", "spare")
+    assert decoder.check(spare) == ["d11b: drives 7 gate inputs, more than 6"]
+    # a seventh load from a switch driver, with unit 0's ladder selects moved onto OUTB3 and OUT3
+    wiring = decoder.WIRING | {"LAD0": "OUTB3", "LADB0": "OUT3"}
+    problems = decoder.check(devices, wiring)
+    assert "OUTB3: drives 7 gate inputs, more than 6" in problems
 
 
 def test_missing_pull_up_shows_as_floating_output():
@@ -185,6 +258,90 @@ def test_checked_in_design_file_is_current():
     path = ROOT / "design/decoder.toml"
     assert path.is_file(), "design/decoder.toml is missing; run islora size decoder"
     assert path.read_text() == decoder.render(decoder.decoder_devices())
+
+
+# the decoder in isl_csdn
+
+# devices of isl_csdn's decoder and switch drivers together, at most
+DECODER_AND_DRIVERS = 384
+
+
+def logic_of(cell):
+    """The decoder and the switch drivers of a cell, with the cascode lines on the rails whose logic level they
+    stand for: vcasn is the high level of an N switch gate, vcasp the low level of a P switch gate."""
+    lines = {"vcasn": "VDD", "vcasp": "VSS"}
+    return [replace(device, pins={pin: lines.get(net, net) for pin, net in device.pins.items()})
+            for device in cell.devices.values() if device.name.startswith("dec_") or csdn.DRIVER.fullmatch(device.name)]
+
+
+def switches_on(cell, devices, code):
+    """Destinations of every unit whose N and P switches conduct at a code, at switch level through the drivers."""
+    values = decoder.evaluate(devices, decoder.code_inputs(code))
+    found = {}
+    for unit in range(decoder.UNITS):
+        for tag, select, _ in csdn.DESTINATIONS:
+            n_gate, p_gate = (cell.devices[f"ms{side}{tag}{unit}"].pins["g"] for side in "np")
+            found[f"{select}{unit}"] = (values[n_gate] == 1, values[p_gate] == 0)
+    return found
+
+
+def test_switch_gates_of_the_cell_follow_the_pointer_at_every_code():
+    cell = write.csdn_design()
+    devices = logic_of(cell)
+    gates = {cell.devices[f"ms{side}{tag}{unit}"].pins["g"] for side in "np" for tag, _, _ in csdn.DESTINATIONS
+             for unit in range(decoder.UNITS)}
+    assert decoder.check_structure(devices, outputs=sorted(gates - {"VDD", "VSS"})) == []
+    # the two constant destinations have their switch gates on the off rails and no drivers
+    for tag, unit in (("o", 15), ("d", 0)):
+        assert (cell.devices[f"msn{tag}{unit}"].pins["g"], cell.devices[f"msp{tag}{unit}"].pins["g"]) == ("VSS", "VDD")
+    for code in CODES:
+        expected = decoder.pointer_rule(code)
+        for select, (n_on, p_on) in switches_on(cell, devices, code).items():
+            assert n_on == p_on == bool(expected[select]), (code, select)
+
+
+def test_decoder_and_driver_count():
+    cell = write.csdn_design()
+    decoder_count = sum(name.startswith("dec_") for name in cell.devices)
+    driver_count = sum(bool(csdn.DRIVER.fullmatch(name)) for name in cell.devices)
+    assert (decoder_count, driver_count) == (200, 184)
+    assert decoder_count + driver_count <= DECODER_AND_DRIVERS
+    print(f"isl_csdn: {len(cell.devices)} devices, {decoder_count} in the decoder, {driver_count} in the switch drivers")
+
+
+def test_a_driver_on_a_rail_becomes_a_tie_to_the_level_it_passes():
+    core = [device for device in design.load(ROOT / "design/csdn.toml").devices.values()
+            if re.fullmatch(r"(md[np]|ms[np])l3(_[np])?", device.name)]
+    assert len(core) == 6
+    # unit 3's ladder select held on, then held off
+    for lad, gates in (("VDD", ("vcasn", "vcasp")), ("VSS", ("VSS", "VDD"))):
+        wiring = {"LAD3": lad, "LADB3": "VSS" if lad == "VDD" else "VDD"}
+        devices = {device.name: device for device in csdn.wired(core, wiring)}
+        assert set(devices) == {"msnl3", "mspl3"}
+        assert (devices["msnl3"].pins["g"], devices["mspl3"].pins["g"]) == gates
+    # on decoder nets the drivers stay, with their inputs renamed
+    devices = {device.name: device for device in csdn.wired(core, {"LAD3": "OUT2", "LADB3": "OUTB2"})}
+    assert len(devices) == 6
+    assert devices["mdnl3_p"].pins["g"] == "outb2" and devices["mdpl3_n"].pins["g"] == "out2"
+
+
+def test_stale_decoder_design_fails(tmp_path, monkeypatch):
+    stale = tmp_path / "design"
+    stale.mkdir()
+    for name in ("csdn", "ladder"):
+        (stale / f"{name}.toml").write_text((ROOT / f"design/{name}.toml").read_text())
+    text = (ROOT / "design/decoder.toml").read_text()
+    (stale / "decoder.toml").write_text(text.replace('"LADB14"]', '"LADB14", "OUT15"]'))
+    monkeypatch.setattr(write, "ROOT", tmp_path)
+    with pytest.raises(design.DesignError, match="run islora size decoder"):
+        write.csdn_design()
+
+
+def test_largest_fanout_in_the_cell():
+    devices = logic_of(write.csdn_design())
+    loads = decoder.fanout(devices, {})
+    nets = {net for device in devices if device.name.startswith("dec_") for net in (device.pins["d"], device.pins["g"])}
+    assert max(loads[net] for net in nets - {"VDD", "VSS"} if net in loads) == decoder.FANOUT
 
 
 # ngspice at every code
@@ -230,13 +387,20 @@ def runs(tmp_path_factory):
         return {name: job.result() for name, job in jobs.items()}
 
 
+def unit_voltages(result, vdd):
+    """The voltage at every unit select in one operating point, through the decoder's wiring."""
+    rails = {"VDD": vdd, "VSS": 0.0}
+    return {select: rails[net] if net in rails else result[f"v({net})"] for select, net in decoder.WIRING.items()}
+
+
 def margins(runs, name):
-    """The largest distance of an asserted port below VDD and of a deasserted port above VSS, over all codes."""
+    """The largest distance of an asserted select below VDD and of a deasserted select above VSS, over all codes."""
     vdd = CORNERS[name].vdd
     below_vdd, above_vss = 0.0, 0.0
     for code, result in zip(CODES, runs[name]):
+        voltages = unit_voltages(result, vdd)
         for net, level in decoder.pointer_rule(code).items():
-            value = result[f"v({net})"]
+            value = voltages[net]
             if level:
                 below_vdd = max(below_vdd, vdd - value)
             else:
@@ -249,17 +413,19 @@ def test_every_code_in_ngspice(runs, name):
     vdd = CORNERS[name].vdd
     for code, result in zip(CODES, runs[name]):
         levels = decoder.pointer_rule(code)
+        voltages = unit_voltages(result, vdd)
         for unit in range(decoder.UNITS):
-            selects = {select: result[f"v({select}{unit})"] / vdd for select in ("OUT", "LAD", "DUMP")}
+            selects = {select: voltages[f"{select}{unit}"] / vdd for select in ("OUT", "LAD", "DUMP")}
             assert sum(value > HIGH for value in selects.values()) == 1, (name, code, unit, selects)
             assert sum(value < LOW for value in selects.values()) == 2, (name, code, unit, selects)
             for select, value in selects.items():
-                complement = result[f"v({select}B{unit})"] / vdd
+                complement = voltages[f"{select}B{unit}"] / vdd
                 assert (value > HIGH) == bool(levels[f"{select}{unit}"]), (name, code, unit, select)
                 assert (complement > HIGH) == (value < LOW) and (complement < LOW) == (value > HIGH)
     below_vdd, above_vss = margins(runs, name)
     assert below_vdd < LOW * vdd and above_vss < LOW * vdd
-    print(f"{name}: asserted ports at most {below_vdd * 1e6:.2f} uV below VDD, deasserted at most {above_vss * 1e6:.2f} uV above VSS")
+    print(f"{name}: asserted selects at most {below_vdd * 1e6:.2f} uV below VDD, "
+          f"deasserted at most {above_vss * 1e6:.2f} uV above VSS")
 
 
 def test_static_current_at_tt(runs):
@@ -279,7 +445,9 @@ def test_gates_switch_cleanly_at_slow_cold(tmp_path):
              "nand2": decoder.nand("nand2", ("IN", "VDD"), "YNAND2"),
              "nand3": decoder.nand("nand3", ("VDD", "VDD", "IN"), "YNAND3"),
              "nor2": decoder.nor("nor2", ("VSS", "IN"), "YNOR2"),
-             "nor3": decoder.nor("nor3", ("IN", "VSS", "VSS"), "YNOR3")}
+             "nor3": decoder.nor("nor3", ("IN", "VSS", "VSS"), "YNOR3"),
+             "oai_first": decoder.oai("oai_first", ("IN", "VSS", "VDD"), "YOAI_FIRST"),
+             "oai_last": decoder.oai("oai_last", ("VSS", "VDD", "IN"), "YOAI_LAST")}
     devices = [device for group in gates.values() for device in group]
     header = kit.kit().header(SLOW_COLD)
     outputs = [f"Y{name.upper()}" for name in gates]

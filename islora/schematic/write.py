@@ -99,9 +99,13 @@ def box_symbol(ports):
 
 def csdn_design():
     """isl_csdn joined from its core, the ladder and the pointer decoder, each from its design file."""
-    from ..sizing import csdn
+    from ..sizing import csdn, decoder as pointer
     core, ladder, decoder = (load(ROOT / f"design/{name}.toml") for name in ("csdn", "ladder", "decoder"))
-    devices = csdn.cell_devices(core.devices.values(), ladder.devices.values(), decoder.devices.values())
+    if decoder.ports != pointer.PORTS:
+        raise DesignError(f"{decoder.source} does not have the ports of islora/sizing/decoder.py; "
+                          "run islora size decoder")
+    devices = csdn.cell_devices(core.devices.values(), ladder.devices.values(), decoder.devices.values(),
+                                pointer.WIRING)
     return Design(core.cell, core.ports, {device.name: device for device in devices},
                   "design/csdn.toml, design/ladder.toml and design/decoder.toml")
 
@@ -111,7 +115,8 @@ def csdn_binary_design():
     decoder. It is never signed off; the carry study runs it inside isl_integrator (islora.measure.run --csdn)."""
     from ..sizing import csdn, decoder
     core, ladder = (load(ROOT / f"design/{name}.toml") for name in ("csdn", "ladder"))
-    devices = csdn.cell_devices(core.devices.values(), ladder.devices.values(), decoder.binary_decoder_devices())
+    devices = csdn.cell_devices(core.devices.values(), ladder.devices.values(), decoder.binary_decoder_devices(),
+                                decoder.BINARY_WIRING)
     return Design(csdn.BINARY_CELL, core.ports, {device.name: device for device in devices},
                   "design/csdn.toml, design/ladder.toml and islora/sizing/decoder.py (binary decoding)")
 

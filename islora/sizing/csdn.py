@@ -267,19 +267,39 @@ def ladder_ports():
             **{f"D{bit}": f"D{bit}" for bit in range(LADDER_BITS)}}
 
 
-def decoder_ports():
+def decoder_ports(wiring):
+    """The decoder's ports on the cell's nets: each output behind a unit select as its own name in lower case."""
     ports = {"VDD": "VDD", "VSS": "VSS", **{f"D{bit}": f"D{bit}" for bit in range(LADDER_BITS, CODE_BITS)}}
-    for select in ("OUT", "LAD", "DUMP"):
-        for index in range(UNITS):
-            ports[f"{select}{index}"] = f"{select.lower()}{index}"
-            ports[f"{select}B{index}"] = f"{select.lower()}b{index}"
-    return ports
+    return ports | {net: net.lower() for net in wiring.values() if net not in ("VDD", "VSS")}
 
 
-def cell_devices(core, ladder, decoder):
-    """isl_csdn as one flat list: the core, the ladder (lad_) and the decoder (dec_), the pointer decoder or, for
-    isl_csdn_binary, the binary decoding, which has the same ports."""
-    return list(core) + renamed(ladder, "lad", ladder_ports()) + renamed(decoder, "dec", decoder_ports())
+DRIVER = re.compile(r"md[np][old]\d+_[np]")
+
+
+def wired(core, wiring):
+    """The core with every unit select net (out3, dumpb4) on the decoder output or rail that wiring gives for it.
+
+    A switch driver whose input lands on a rail holds its switch gate at one level for every code, so it is left out
+    and the gate is tied to the net that its conducting device would pass.
+    """
+    nets = {select.lower(): net if net in ("VDD", "VSS") else net.lower() for select, net in wiring.items()}
+    kept, ties = [], {}
+    for device in core:
+        device = replace(device, pins={pin: nets.get(net, net) for pin, net in device.pins.items()})
+        gate = device.pins["g"] if device.kind in ("nfet", "pfet") else None
+        if DRIVER.fullmatch(device.name) and gate in ("VDD", "VSS"):
+            if (gate == "VDD") == (device.kind == "nfet"):
+                ties[device.pins["d"]] = device.pins["s"]
+            continue
+        kept.append(device)
+    return [replace(device, pins={pin: ties.get(net, net) for pin, net in device.pins.items()}) for device in kept]
+
+
+def cell_devices(core, ladder, decoder, wiring):
+    """isl_csdn as one flat list: the core wired to the decoder, the ladder (lad_) and the decoder (dec_), the pointer
+    decoder or, for isl_csdn_binary, the binary decoding, each with its own wiring of the unit selects."""
+    return (wired(core, wiring) + renamed(ladder, "lad", ladder_ports())
+            + renamed(decoder, "dec", decoder_ports(wiring)))
 
 
 # predictions

@@ -1,11 +1,10 @@
 """Pointer decoder of the CS/DN, isl_decoder, as static CMOS gates of our own from nfet_01v8 and pfet_01v8.
 
-D[11:8] = k is split into a high pair h = D11 D10 and a low pair l = D9 D8. The thermometer bit
-T_j = (k > j), with j = 4a + b, is then G_a + G_(a-1) L_b, where G_a = (h > a) and L_b = (l > b), and
-it takes two levels of NAND2 after a predecode of each pair, or one gate where a term is constant.
-Every T_j drives twin gates OUT_j and DUMPB_(j+1), each followed by an inverter for OUTB_j and
-DUMP_(j+1), so every port has a driver of its own. LAD_u = NOR2(OUT_u, DUMP_u) and
-LADB_u = NAND2(OUTB_u, DUMPB_u) then make the three selects of a unit one-hot by construction.
+D[11:8] = k becomes the thermometer T_j = (k > j), j = 0 to 14, in both polarities (OUT_j, OUTB_j). For j = 4a + b,
+T_j = G_a + G_(a-1) L_b with G_a = (D11 D10 > a) and L_b = (D9 D8 > b) from a predecode of each pair, so each bit is
+a NAND2, NOR2 or OAI21 and an inverter. Unit u goes to OUT on T_u, to DUMP on the complement of T_(u-1) and to the
+ladder on LAD_u, the inverse of LADB_u = NAND2(OUTB_u, OUT_(u-1)), so exactly one of the three is asserted for
+every pair of levels but T_u high with T_(u-1) low, which no code gives. WIRING names the net behind every unit select.
 """
 
 import tomllib
@@ -22,11 +21,17 @@ CELL = "isl_decoder"
 UNITS = 16
 INPUTS = ("D8", "D9", "D10", "D11")
 SELECTS = ("OUT", "OUTB", "LAD", "LADB", "DUMP", "DUMPB")
-OUTPUTS = tuple(f"{select}{unit}" for select in SELECTS for unit in range(UNITS))
+# the selects of every unit as its switch drivers take them
+UNIT_SELECTS = tuple(f"{select}{unit}" for select in SELECTS for unit in range(UNITS))
+OUTPUTS = (*(f"OUT{bit}" for bit in range(UNITS - 1)), *(f"OUTB{bit}" for bit in range(UNITS - 1)),
+           *(f"LAD{unit}" for unit in range(1, UNITS - 1)), *(f"LADB{unit}" for unit in range(1, UNITS - 1)))
 SUPPLIES = ("VDD", "VSS")
-# Supplies come first: in a subcircuit of more than 100 ports ngspice 45 takes a late port VDD for the
-# parameter vdd that every corner's header sets, and leaves the cell unpowered without a word.
+# Supplies come first in every port list: in a subcircuit of more than 100 ports ngspice 45 takes a late port
+# VDD for the parameter vdd that every corner's header sets, and leaves the cell unpowered without a word.
 PORTS = SUPPLIES + INPUTS + OUTPUTS
+
+# Every net drives at most this many gate inputs, the switch drivers that WIRING puts on it included
+FANOUT = 6
 
 # near-minimum logic
 LENGTH = 0.15
@@ -89,10 +94,22 @@ def nor(name, inputs, output):
     return parallel(name, "nfet", inputs, output, "VSS") + series(name, "pfet", inputs, output, "VDD")
 
 
+def oai(name, inputs, output):
+    """NOT((A1 + A2) B) for the inputs (A1, A2, B)."""
+    if len(inputs) != 3:
+        raise StructureError(f"{name}: an OAI21 takes 3 inputs, not {len(inputs)}")
+    first, second, last = inputs
+    middle_n, middle_p = f"{name}_n1", f"{name}_p1"
+    return [nfet(f"{name}_mn0", output, first, middle_n), nfet(f"{name}_mn1", output, second, middle_n),
+            nfet(f"{name}_mn2", middle_n, last, "VSS"),
+            pfet(f"{name}_mp0", output, first, middle_p), pfet(f"{name}_mp1", middle_p, second, "VDD"),
+            pfet(f"{name}_mp2", output, last, "VDD")]
+
+
 def expand(gate):
     if gate.kind == "inv":
         return inverter(gate.name, gate.inputs[0], gate.output)
-    return (nand if gate.kind == "nand" else nor)(gate.name, gate.inputs, gate.output)
+    return {"nand": nand, "nor": nor, "oai": oai}[gate.kind](gate.name, gate.inputs, gate.output)
 
 
 # gate list
@@ -103,58 +120,41 @@ def decoder_gates():
     def add(kind, output, *inputs):
         gates.append(Gate(kind, inputs, output))
 
-    # input complements
-    for bit in INPUTS:
-        add("inv", bit.lower() + "b", bit)
-
-    # predecode of each pair
+    # input complements and the predecode of each pair
+    add("inv", "d9b", "D9")
+    add("inv", "d11b", "D11")
     add("nor", "gb0", "D11", "D10")
-    add("nand", "g0", "d11b", "d10b")
     add("nand", "gb2", "D11", "D10")
-    add("nor", "g2", "d11b", "d10b")
     add("nor", "lb0", "D9", "D8")
-    add("nand", "l0", "d9b", "d8b")
     add("nand", "lb2", "D9", "D8")
-    add("nor", "l2", "d9b", "d8b")
-    high = {"G": ("g0", "D11", "g2"), "GB": ("gb0", "d11b", "gb2")}
-    low = {"L": ("l0", "D9", "l2"), "LB": ("lb0", "d9b", "lb2")}
+    low = ("lb0", "d9b", "lb2")
 
-    # thermometer, one twin pair of drivers per bit
+    # thermometer
+    # Rows 0 and 3 take the complements of G0 and G2 from OUTB3 and OUTB11 rather than from gb0 and gb2, and T7
+    # is D11 inverted twice, which holds every fan-out to FANOUT.
     for bit in range(UNITS - 1):
         row, column = divmod(bit, 4)
-        twins = (f"OUT{bit}", f"DUMPB{bit + 1}")
-        if column == 3 and row == 1:
-            for output in twins:
-                add("inv", output, "d11b")
-        elif column == 3:
-            for output in twins:
-                add("nand" if row == 0 else "nor", output, "d11b", "d10b")
+        out, outb = f"OUT{bit}", f"OUTB{bit}"
+        if bit == 7:
+            add("inv", outb, "D11")
+            add("inv", out, outb)
+            continue
+        if column == 3:
+            add("inv", out, "gb0" if row == 0 else "gb2")
         elif row == 0:
-            for output in twins:
-                add("nand", output, "gb0", low["LB"][column])
-        elif row == 3:
-            for output in twins:
-                add("nor", output, "gb2", low["LB"][column])
+            add("nand", out, "OUTB3", low[column])
+        elif row == 1:
+            add("oai", out, "gb0", low[column], "d11b")
+        elif row == 2:
+            add("oai", out, "d11b", low[column], "gb2")
         else:
-            term = f"p{bit}"
-            add("nand", term, high["G"][row - 1], low["L"][column])
-            for output in twins:
-                add("nand", output, high["GB"][row], term)
-        add("inv", f"OUTB{bit}", f"OUT{bit}")
-        add("inv", f"DUMP{bit + 1}", f"DUMPB{bit + 1}")
+            add("nor", out, "OUTB11", low[column])
+        add("inv", outb, out)
 
-    # constant ends of the row
-    # Unit 15 never goes to OUT and unit 0 never to DUMP, so these four ports come from inverters with
-    # their input on a rail, which keeps every port on a gate output.
-    add("inv", f"OUT{UNITS - 1}", "VDD")
-    add("inv", f"OUTB{UNITS - 1}", "VSS")
-    add("inv", "DUMP0", "VDD")
-    add("inv", "DUMPB0", "VSS")
-
-    # ladder selects
-    for unit in range(UNITS):
-        add("nor", f"LAD{unit}", f"OUT{unit}", f"DUMP{unit}")
-        add("nand", f"LADB{unit}", f"OUTB{unit}", f"DUMPB{unit}")
+    # ladder selects of units 1 to 14
+    for unit in range(1, UNITS - 1):
+        add("nand", f"LADB{unit}", f"OUTB{unit}", f"OUT{unit - 1}")
+        add("inv", f"LAD{unit}", f"LADB{unit}")
 
     return gates
 
@@ -163,16 +163,58 @@ def decoder_devices():
     return [device for gate in decoder_gates() for device in expand(gate)]
 
 
+# wiring of the unit selects
+
+def pointer_wiring():
+    """The decoder output or rail behind each unit select. Unit 15 never goes to OUT and unit 0 never to DUMP, so
+    those selects sit on the rails, and the ladder selects of units 0 and 15 are OUTB0 and OUT14."""
+    last = UNITS - 1
+    wiring = {}
+    for unit in range(UNITS):
+        wiring[f"OUT{unit}"], wiring[f"OUTB{unit}"] = (f"OUT{unit}", f"OUTB{unit}") if unit < last else ("VSS", "VDD")
+        below = (f"OUTB{unit - 1}", f"OUT{unit - 1}") if unit else ("VSS", "VDD")
+        wiring[f"DUMP{unit}"], wiring[f"DUMPB{unit}"] = below
+        if unit == 0:
+            wiring["LAD0"], wiring["LADB0"] = "OUTB0", "OUT0"
+        elif unit == last:
+            wiring[f"LAD{unit}"], wiring[f"LADB{unit}"] = f"OUT{last - 1}", f"OUTB{last - 1}"
+        else:
+            wiring[f"LAD{unit}"], wiring[f"LADB{unit}"] = f"LAD{unit}", f"LADB{unit}"
+    return wiring
+
+
+WIRING = pointer_wiring()
+
+
+def unit_levels(values, wiring=WIRING):
+    """The level at every unit select from the net values of the decoder, rails included."""
+    return {select: values[wiring[select]] for select in UNIT_SELECTS}
+
+
+def fanout(devices, wiring=WIRING):
+    """Gate inputs on every net: the decoder's own gates, each with one nfet per input, and one switch driver for
+    every unit select that wiring puts on the net."""
+    loads = defaultdict(int)
+    for device in devices:
+        if device.kind == "nfet" and device.pins["g"] not in SUPPLIES:
+            loads[device.pins["g"]] += 1
+    for net in wiring.values():
+        if net not in SUPPLIES:
+            loads[net] += 1
+    return dict(loads)
+
+
 # the reference paper's binary decoding, for the study cell isl_csdn_binary
 
 # D[11:8] bit b sends a group of 2^(b - 8) units to OUT when set and to DUMP when not, and unit 0 always feeds the
 # ladder (the reference paper's Z0), so the full scale is the pointer decoder's: 15 units and the ladder.
 BINARY_GROUPS = {"D8": (1,), "D9": (2, 3), "D10": (4, 5, 6, 7), "D11": tuple(range(8, UNITS))}
+BINARY_WIRING = {select: select for select in UNIT_SELECTS}
 
 
 def binary_decoder_gates():
-    """The same ports as the pointer decoder. Each grouped unit has its own four inverters from its bit, and the
-    constant selects come from inverters with their input on a rail, so every port is still a gate output."""
+    """One output for every unit select. Each grouped unit has its own four inverters from its bit, and the
+    constant selects come from inverters with their input on a rail, so every output is still a gate output."""
     gates = []
 
     def add(kind, output, *inputs):
@@ -423,9 +465,34 @@ def render(devices):
     return "\n".join(lines)
 
 
+def check(devices, wiring=WIRING):
+    """Problems of the pointer decoder, an empty list when there are none: its structure as static CMOS, the level
+    at every unit select through wiring against the pointer rule at all 16 codes, and the fan-out."""
+    problems = check_structure(devices)
+    if problems:
+        return problems
+    missing = [select for select in UNIT_SELECTS if select not in wiring]
+    if missing:
+        return [f"{', '.join(missing)}: unit select wired to nothing"]
+    nets = {net for device in devices for net in device.pins.values()}
+    unknown = sorted({net for net in wiring.values() if net not in nets})
+    if unknown:
+        return [f"{', '.join(unknown)}: wired to a unit select but no net of the decoder"]
+    for code in range(UNITS):
+        levels = unit_levels(evaluate(devices, code_inputs(code)), wiring)
+        expected = pointer_rule(code)
+        wrong = [select for select in UNIT_SELECTS if levels[select] != expected[select]]
+        if wrong:
+            problems.append(f"code {code}: {', '.join(f'{select} = {levels[select]}' for select in wrong)}")
+    for net, loads in sorted(fanout(devices, wiring).items()):
+        if loads > FANOUT:
+            problems.append(f"{net}: drives {loads} gate inputs, more than {FANOUT}")
+    return problems
+
+
 def write(out):
     devices = decoder_devices()
-    problems = check_structure(devices)
+    problems = check(devices)
     if problems:
         raise StructureError("; ".join(problems))
     text = render(devices)
@@ -444,6 +511,7 @@ def main(args):
         return 1
     gates = decoder_gates()
     depth = levels(gates)
-    print(f"{CELL}: {len(gates)} gates, {len(devices)} devices, {max(depth[net] for net in OUTPUTS)} levels")
+    print(f"{CELL}: {len(gates)} gates, {len(devices)} devices, {max(depth[net] for net in OUTPUTS)} levels, "
+          f"fan-out at most {max(fanout(devices).values())}")
     return 0
 
