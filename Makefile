@@ -6,9 +6,9 @@ JOBS ?= 2
 CORNERS = tt ss ff sf fs
 TABLES = $(CORNERS:%=build/tables/%.npz) build/tables/mismatch_tt.npz build/tables/mismatch_ss.npz
 
-.PHONY: all tables size views schematic layout signoff check-benches test clean
+.PHONY: all tables size views schematic nodesets layout signoff check-benches test clean
 
-all: views signoff
+all: views nodesets signoff
 
 tables: $(TABLES)
 
@@ -33,7 +33,7 @@ build/design/decoder.toml: islora/sizing/decoder.py
 build/design/comparator.toml: $(TABLES) islora/sizing/comparator.py
 	$(ISLORA) size comparator --tables build/tables --out $@
 
-build/design/csdn.toml: $(TABLES) islora/sizing/csdn.py design/passives.toml design/ladder.toml
+build/design/csdn.toml: $(TABLES) islora/sizing/csdn.py islora/devices/passives.py design/passives.toml design/ladder.toml
 	$(ISLORA) size csdn --tables build/tables --out $@
 
 views: schematic layout
@@ -41,20 +41,24 @@ views: schematic layout
 schematic:
 	$(ISLORA) schematic
 
+# a nominal solve of isl_integrator's schematic netlist at each corner, the start of every operating point of the benches
+nodesets: schematic
+	$(ISLORA) nodeset --jobs $(JOBS)
+
 layout: schematic
 	$(ISLORA) layout --out build/layout
 
 signoff: size
 	signoff run signoff/integrator.toml
 
-# the carry and startup benches once at tt on the schematic netlist, which signoff is not given yet; a carry run
-# that its post script voids for a non-physical root of the resistor model counts as the listed miss, and any
-# other failure fails
-check-benches: schematic
-	$(PYTHON) -m islora.measure.run carry --corners tt --jobs 1 --out build/check \
-		--listed-miss islora:miss:integrator_second_state & \
-	$(PYTHON) -m islora.measure.run startup --corners tt --jobs 1 --out build/check; \
-	startup=$$?; wait $$!; carry=$$?; [ $$carry -eq 0 ] && [ $$startup -eq 0 ]
+# the carry benches and the startup bench once at tt on the schematic netlist, which signoff is not given yet; a run
+# that breaks a solving rule or exceeds the budget's counts fails
+check-benches:
+	test -f build/nodeset/tt.spice || $(MAKE) nodesets
+	$(PYTHON) -m islora.measure.run carry --corners tt --jobs 1 --out build/check --budget & carry=$$!; \
+	$(PYTHON) -m islora.measure.run carry_high --corners tt --jobs 1 --out build/check --budget & high=$$!; \
+	$(PYTHON) -m islora.measure.run startup --corners tt --jobs 1 --out build/check --budget; \
+	startup=$$?; wait $$carry; carry=$$?; wait $$high; high=$$?; [ $$carry -eq 0 ] && [ $$high -eq 0 ] && [ $$startup -eq 0 ]
 
 test:
 	$(PYTHON) -m pytest -q tests

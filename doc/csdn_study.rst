@@ -6,7 +6,7 @@ VCM into the CCII+'s X node, the X stage copies that current into 16 class-A uni
 pointer decoder sends D[11:8] = k units to OUT, unit k to the R-2R ladder and the rest to DUMP. The
 ladder passes D[7:0]/256 of its unit to OUT. A 6-bit current DAC on X trims the common offset term once,
 from the block's own comparator. Everything is drawn from nfet_01v8, pfet_01v8, pfet_01v8_lvt,
-res_xhigh_po and cap_mim_m3_1, and every bias comes from the IBIAS gate net of the op-amp's diode.
+res_high_po and cap_mim_m3_1, and every bias comes from the IBIAS gate net of the op-amp's diode.
 
 All figures below were made with ngspice 45 on the kit's combined library, as signoff writes it, by the
 commands given with each table. Run folders land under build/studies/csdn/.
@@ -24,8 +24,8 @@ and design/decoder.toml into xschem/isl_csdn.sch (658 devices).
      - devices (W/L in um)
      - current
    * - X stage
-     - nfet 4/1 with a 0.3 V res_xhigh_po source resistor, pfet 16/2 with its own, each under an 8/0.5
-       cascode, so X sees the same drain voltages as the units
+     - nfet 4/1 with a 0.3 V source resistor, pfet 16/2 with its own, each under an 8/0.5 cascode, so X
+       sees the same drain voltages as the units
      - I_B = 3.5 uA plus the input current
    * - error amplifier
      - pfet_01v8_lvt pair 20/4 in its own well, nfet mirror load 8/8, tail of four 4/2 pfet units
@@ -94,6 +94,89 @@ a pfet_01v8 pair at VCM would need its tail above VDD; the error amplifier there
 low-threshold device, whose 20/4 pair sits 0.56 V below its tail at 1 uA. For the same reason the P
 copies are 16/2 rather than 4/4, which keeps their gate line 0.28 V above VSS at tt so the IBIAS unit
 that sinks I_B stays saturated.
+
+The resistors
+-------------
+
+Every resistor of isl_csdn is a res_high_po of the kit's narrowest width, 0.35 um. The source resistors
+of the X stage, the P reference and the 16 units' N and P copies drop 0.3 V at I_B = 3.5 uA, which makes
+them 85.71 kOhm at tt and 85.18 um long. The cascode lines' rcn and rcp drop 0.68 and 0.5 V at the 2 uA
+of one IBIAS unit (340.76 and 250.30 um), and Rd and Rz are 24.16 and 79.44 um long. `islora size csdn`
+draws and predicts them with the kit's equations for res_high_po, the same ones that size the op-amp's
+Rc (op-amp design notes, "Rc as res_high_po").
+
+The source resistors and rcn and rcp used to be res_xhigh_po, 1.41 um wide. A source node has only its
+resistor and the transistor's own source capacitance on it, and in a transient it had the same false
+root as a resistor in series with a capacitor (The resistor model's root in a transient, below). In
+transients of that schematic netlist a P copy's source went to -2.6 kV at tt while the code bits
+switched in steps of 5 ns, and to -3.4 kV at ss_hot_fastrc while VIN ramped slowly and VOUT slewed into
+its clip in steps of 4 ns. The body of res_high_po is a plain resistor in the kit's combined library
+and has no such root. The bench runs in the later sections were made with the res_xhigh_po sources,
+and their void points on the P sources' roots belong to that circuit.
+
+The kit gives a res_high_po body a mismatch of 2.06 % over the root of W L in um, against 4.64 % for
+res_xhigh_po, and both kinds the head term of 6.3 % over the root of W. A 0.35 um source resistor
+therefore matches better than the old one in about a third of the body area. The next fixed width,
+0.69 um, would halve its sigma but take four times the area:
+
+==================================  ================  ===============  ===============
+one source resistor                 res_xhigh_po      res_high_po      res_high_po
+==================================  ================  ===============  ===============
+width by length (um)                1.41 by 58.285    0.35 by 85.18    0.69 by 180.88
+relative sigma                      0.512 %           0.385 %          0.187 %
+unit_gain_sigma_pct at tt           0.69 %            0.52 %           0.26 %
+body area of all 37 (um2)           3,442             1,250            5,231
+outline of all 37 (um2)             8,156             7,613            18,320
+==================================  ================  ===============  ===============
+
+The areas count the 35 source resistors with rcn and rcp. The outlines are those of the kit's
+generator in Magic, each device with its own guard ring.
+
+The temperature coefficient of res_high_po is +0.514e-3 per degree, and ngspice applies it. The
+res_xhigh_po body of the kit's equations lost about 0.25 % per degree, which signoff's decks leave out.
+The old design file therefore put the source resistor at 84.46 kOhm at ss_hot and 63.75 kOhm at
+ss_hot_fastrc, where ngspice simulated 99.05 and 73.22. The design file now gives what ngspice
+simulates, to within 1e-5 at every corner (tests/test_passives.py):
+
+=============  ===============  ===========  ===========  =========================================
+corner         source resistor  rcn          rcp          old source resistor in signoff's decks
+=============  ===============  ===========  ===========  =========================================
+tt             85.71 kOhm       340.0 kOhm   250.0 kOhm   86.14 kOhm
+ss_hot         97.54 kOhm       387.0 kOhm   284.5 kOhm   99.05 kOhm
+ff_cold        73.48 kOhm       291.4 kOhm   214.3 kOhm   73.22 kOhm
+ss_hot_fastrc  73.04 kOhm       289.7 kOhm   213.0 kOhm   73.22 kOhm
+=============  ===============  ===========  ===========  =========================================
+
+The simulated circuit therefore hardly moved. The core at ss_hot_fastrc in tests/test_csdn.py reads a
+pole of 13.47 MHz, where the old cell read 13.42 MHz. The predicted pole there fell from 21.0 to
+18.9 MHz, the figure that the tests already predicted from the simulated resistances (18.85 MHz for
+the old cell), and the predicted room for the N cascode switch at VCM + 0.6 V at ss_hot fell from 81
+to 2 mV.
+
+The predictions of design/csdn.toml before and after, with the 30 mismatch samples at tt of
+tests/test_csdn.py:
+
+=========================  ==========  ==========  ===============  ===============  ==============
+figure                     tt before   tt now      ss_hot_fastrc    ss_hot_fastrc    30 samples at
+                                                   before           now              tt, now
+=========================  ==========  ==========  ===============  ===============  ==============
+unit_gain_sigma_pct        0.694 %     0.524 %     0.683 %          0.520 %          0.559 %
+offset_common_mv           443 mV      382 mV      343 mV           293 mV           380 mV
+offset_units_mv            110 mV      95 mV       85 mV            73 mV            96 mV
+offset_x_to_y_mv           120 mV      120 mV      121 mV           121 mV           113 mV
+offset_total_mv            473 mV      413 mV      374 mV           326 mV
+trim_range_sigma           4.0         4.7         3.9              4.5
+=========================  ==========  ==========  ===============  ===============  ==============
+
+The samples draw one offset for each trim DAC instance with m on it, for which the common term is
+predicted at 424 mV. The old cell's samples read a unit gain sigma of 0.679 %, and seed 25 put the X
+stage's P source at -28.4 kV, where every sample of the new cell settles inside the supply. The X loop
+bench below reads the old and the new cell alike, within 0.1 mV for X - Y and 0.02 % for the X error,
+at every corner. The startup
+bench on the new cell reads x_error_mv of 0.27, 0.11, 0.83 and 0.60 mV and x_error_peak_mv of 2.42,
+2.27, 3.29 and 4.00 mV at tt, ss_hot, ff_cold and ss_hot_fastrc, with no void run::
+
+    .venv/bin/python -m islora.measure.run startup --corners tt ss_hot ff_cold ss_hot_fastrc --jobs 3 --out build/studies/startup_rdeg
 
 The X loop
 ----------
@@ -223,8 +306,8 @@ void rate, not the circuit, keeps the rows from a verdict: the locked rows judge
 
 Ten samples of the binary cell at tt (the same command with ``--csdn binary --seeds 10 --jobs 2 --out
 build/studies/binary_samples``; seeds 1 and 2 without the guard) left three runs that are not void, and
-all three miss the DNL row: -2.06, -4.34 and -4.10 LSB, at MSB carries, against the prediction of 2.5 to
-7.1 LSB sigma there. Six runs are void on the same points as above, and seed 1 put VOUT at 2.63 V at
+all three miss the DNL row: -2.06, -4.34 and -4.10 LSB, at MSB carries, against that cell's prediction of
+2.5 to 7.1 LSB sigma there. Six runs are void on the same points as above, and seed 1 put VOUT at 2.63 V at
 code 3841.
 
 The startup sweep
@@ -297,11 +380,11 @@ capacitor a steady current:
   at 12.56 us, nc to 90 V.
 
 No time step that keeps the runs short avoids it: below 2.2 R C (under 20 ns) the two transients
-would need some 11,000 steps or more, several times the run. The remedy is in the circuit: Rc, Rz and Rd
-drawn as MOSFETs in triode, which have no such root. A shunt across the capacitor would remove the root
-only with a conductance near the resistor's own (I over 7.0/Efac, 94 uS for Rc), which undoes the network. Until then the post script voids such a run, the case is a listed miss
-(islora:miss:rc_false_root), and make check-benches counts a voided startup run at tt as that miss,
-while any other failure still fails.
+would need some 11,000 steps or more, several times the run. A shunt across the capacitor would remove
+the root only with a conductance near the resistor's own (I over 7.0/Efac, 94 uS for Rc), which undoes
+the network. The remedy is a resistor without the root. Rc, Rz and Rd became res_high_po first, and now
+every resistor of the CS/DN is one (The resistors, above). R and RF stay res_xhigh_po, so the post
+scripts still void a run with a net more than 0.5 V outside the supply.
 
 The binary decoding
 -------------------
@@ -317,19 +400,19 @@ unit's switch gates in one operating point. It is never signed off. The benches 
 
 `islora size csdn` predicts the DNL sigma at each MSB carry from the unit gain sigma. The pointer
 decoder moves the unit that fed the ladder whole to OUT, so its step carries only that unit's error
-(0.007 LSB); the binary decoding switches the groups whose bits change, 256 LSB of each unit's error
+(0.005 LSB); the binary decoding switches the groups whose bits change, 256 LSB of each unit's error
 over the root of their number and 255/256 of unit 0 (design/csdn.toml):
 
 ==============  ===========  ===========  ===========  =============
 DNL sigma       tt           ss_hot       ff_cold      ss_hot_fastrc
 ==============  ===========  ===========  ===========  =============
-255/256         2.51 LSB     2.49 LSB     2.52 LSB     2.47 LSB
-511/512         3.55 LSB     3.53 LSB     3.57 LSB     3.50 LSB
-1023/1024       5.02 LSB     5.00 LSB     5.05 LSB     4.94 LSB
-2047/2048       7.10 LSB     7.07 LSB     7.15 LSB     6.99 LSB
+255/256         1.89 LSB     1.89 LSB     1.90 LSB     1.88 LSB
+511/512         2.68 LSB     2.68 LSB     2.69 LSB     2.66 LSB
+1023/1024       3.79 LSB     3.79 LSB     3.81 LSB     3.77 LSB
+2047/2048       5.36 LSB     5.36 LSB     5.39 LSB     5.33 LSB
 ==============  ===========  ===========  ===========  =============
 
-At 7.1 LSB sigma the binary decoding would leave 2047/2048 below -1 LSB in about 44 % of dies, which is
+At 5.4 LSB sigma the binary decoding would leave 2047/2048 below -1 LSB in about 43 % of dies, which is
 the plan's reason for the pointer decoder, here as a prediction; the carry runs on the binary cell are
 to measure it.
 
@@ -414,10 +497,88 @@ and the new at code 511 (VOUT at 2.63 V). The decoder changes which fresh operat
 root but does not remove the miss, which a nodeset of the analog nets (Islora architecture, How the
 benches solve, rule 3) is to remove.
 
+Benches solved once per deck
+----------------------------
+
+The sections above describe earlier forms of the benches, which solved every operating point from
+nothing. The benches now load isl_integrator once a run and never reset it. Every digital input is
+VDD times a level source that the control block sets with `alter`, behind an edge of 100 ns. The
+runs below use the netlist with the res_high_po source resistors of "The resistors" and were made
+with `--budget`, eight runs at once on the eight-core machine::
+
+    .venv/bin/python -m islora.cli nodeset --jobs 4
+    .venv/bin/python -m islora.measure.run carry --corners tt ss_hot_fastrc ss_hot ff_cold --jobs 2 --budget
+    .venv/bin/python -m islora.measure.run carry_high --corners tt ss_hot_fastrc ss_hot ff_cold --jobs 2 --budget
+    .venv/bin/python -m islora.measure.run startup --corners tt ss_hot_fastrc ss_hot ff_cold --jobs 2 --budget
+    .venv/bin/python -m islora.measure.run carry --corners tt --seeds 30 --jobs 5 --budget
+    .venv/bin/python -m islora.measure.run startup --corners tt ss_hot --seeds 30 --jobs 3 --budget
+
+How a run solves:
+
+* `islora nodeset` powers the block up in the startup bench's deck, runs the trim search, lets VOUT
+  settle for 150 us at code 4095 and solves the operating point there from the last values of every
+  net. That solve keeps the benches' checks itself and took 12 Newton iterations at each corner. The
+  nodeset written for the benches holds 163 nets: the nets that follow the code or the trim bits are
+  left out, and the comparator's nets stay at their CAL-low levels. Without the comparator's nets
+  every code went to gmin stepping at ss_hot_fastrc, and with them codes 0, 63, 2048 and 4095 took
+  21 to 32 iterations there.
+* The carry benches hold every source at its full value. The trim search is one transient from the
+  operating point at code 0, where VOUT sits near VCM whatever the mismatch. At 1 us the code goes to
+  4095 and CAL high, and the trials end at 190 to 940 us with a break point at each. Then every code
+  is an AC run from the nodeset. The untrimmed offset is VOUT at the end of the first trial, because
+  an operating point at the centre trim code put VOUT on a rail for one sample in 30 and needed gmin
+  stepping.
+* The startup bench starts from the zero state with uic, so it solves no operating point at all.
+* Every transient uses Gear integration with trtol=1. With the default trtol of 7, one nominal carry
+  run at tt put RF's inner joints near -1.4 kV 75 ns after a trim bit changed (islora:miss:rf_transient_root).
+
+Nominal devices:
+
+==================================  =========  =========  =========  =============
+figure                              tt         ss_hot     ff_cold    ss_hot_fastrc
+==================================  =========  =========  =========  =============
+trim code of the carry bench        31         31         30         30
+dnl_min_lsb                         -0.333     -0.203     -0.587     -0.204
+dnl_high_min_lsb                    -0.0019    -0.0016    -0.0032    -0.0018
+vout_offset_mv                      27.6       49.6       47.0       48.1
+vout_offset_untrimmed_mv            32.1       17.0       57.7       51.7
+largest Newton count, carry         33         32         37         32
+CPU s, carry run                    33         35         37         41
+x_error_mv                          0.27       0.11       0.83       0.60
+x_error_peak_mv                     2.42       2.27       3.29       4.01
+CPU s, startup run with the sweep   54         38         32         50
+==================================  =========  =========  =========  =============
+
+Every run loaded once and reset never, and the carry runs solved 13 operating points each.
+
+Mismatch samples, seeds 1 to 30:
+
+=================================  ===============  ===============  ===============
+figure                             carry, tt        startup, tt      startup, ss_hot
+=================================  ===============  ===============  ===============
+void runs                          0                0                0
+dnl_min_lsb                        -0.62 to -0.24
+                                   (mean -0.36,
+                                   sigma 0.07)
+vout_offset_mv                     32 to 165
+                                   (mean 89,
+                                   sigma 32)
+vout_offset_untrimmed_mv           36 to 889
+trim code                          15 to 50
+largest Newton count of a run      33 to 44
+x_error_mv                                          0.16 to 3.58     0.01 to 3.39
+CPU s a run                        32 to 62         13 to 25         10 to 26
+=================================  ===============  ===============  ===============
+
+The locked and project rows ask for 64 carry runs (30 samples at tt, 30 at ss_hot and the four
+corners) and 64 startup runs. At these times that is about 45 and 20 CPU minutes, 33 minutes on two
+cores, where the plan's budget allows them 35 beside the rest of CI. The carry run's time is mostly
+its transient (5,800 to 7,200 Newton iterations), against about 450 for its 13 operating points.
+
 Not done
 --------
 
 * the carry bench on the binary decoding with 30 samples at tt and ss_hot
-* the carry bench with 30 samples at ss_hot and at ss, -40 C, 1.62 V, and 30 at tt without void runs
+* the carry bench with 30 samples at ss_hot and at ss, -40 C, 1.62 V
 * the comparator's offset in the loop
 * the ladder buffer, which keeps the ladder's legs off the virtual ground

@@ -204,12 +204,18 @@ Row 15 is the second operating point that the offset study found, with its mecha
        second root. Started from its operating point, the study's X loop also oscillates at about
        9.7 MHz with X swinging -111 to +46 mV, which no operating point shows. The new X loop has a
        low-threshold PMOS pair and a series RC on the amplifier's output, and settles at every corner
-       in a step and after the supply ramp. No bench sets .ic or .nodeset.
+       in a step and after the supply ramp. The startup bench, which checks that the loop has one
+       operating point, sets no .ic or .nodeset.
      - step and ramp: studies/csdn/xloop.py and the startup bench (doc/csdn_study.rst); the study's
        seeds 13, 20 and 24 settle within 10 mV (tests/test_integrator.py). Fresh operating points of
-       the whole integrator still land on such non-physical points at some codes
+       the whole integrator landed on such non-physical points at some codes
        (islora:miss:integrator_second_state). The startup bench's DC sweeps met them at isolated
        points because ngspice solved every sweep point afresh; the sweep is now a transient (row 16).
+       The CS/DN's source resistors are res_high_po now (row 16), and all 30 mismatch samples of the
+       CS/DN core at tt settle inside the supply, where seed 25 put sxp at -28.4 kV before
+       (tests/test_csdn.py). Every operating point of the benches now starts from the corner's nodeset
+       (row 19), and the carry bench's 30 samples at tt ran without a void run, so the miss has left
+       the list (CS/DN study, "Benches solved once per deck").
    * - 16
      - In a transient, a res_xhigh_po in series with a capacitor has a second root of each step's
        equations, kilovolts away, whenever the step exceeds about 2.2 R C: past 7.0/Efac volts the
@@ -221,13 +227,99 @@ Row 15 is the second operating point that the offset study found, with its mecha
      - Rc, Rz and Rd are res_high_po, whose body is a plain resistor in the kit's combined library, so
        they have no such root. An NMOS Rc in triode with its gate on VDD was tried first, but its
        resistance spread 8.1 times over the corners and left the loop crossover at 14 MHz at
-       ss_hot_fastrc (op-amp design notes, "Rc as a MOSFET"). The startup post script still voids a
-       run with a net more than 0.5 V outside the supply.
+       ss_hot_fastrc (op-amp design notes, "Rc as a MOSFET"). A source node with only its resistor and
+       the transistor's source capacitance has the same root, and with res_xhigh_po a P copy's source
+       reached -2.6 kV at tt as the code bits switched and -3.4 kV at ss_hot_fastrc as VOUT slewed into
+       its clip. The CS/DN's source resistors and its cascode lines' rcn and rcp are therefore
+       res_high_po too, 0.35 um wide (CS/DN study, "The resistors"). The startup post script still
+       voids a run with a net more than 0.5 V outside the supply.
      - the startup bench at tt on the schematic reads 0.25 mV after the ramp and 2.41 mV at the
        input's peaks, as it did with ideal resistors for Rc, Rz and Rd, and the supply ramp at tt
        with 0.25 us steps stays inside the supply (tests/test_integrator.py). The extracted op-amp
        with Rc of res_high_po keeps a worst margin of 62.7 degrees at ss_hot_fastrc (op-amp design
        notes, "Rc as res_high_po"). tests/test_startup.py plants a net at -28.6 kV on the stand-in.
+       With every CS/DN resistor of res_high_po the startup bench runs at all four locked corners
+       without a void run (x_error_peak_mv 2.27 to 4.00 mV), and the carry and carry_high benches
+       of make check-benches pass at tt. R and RF stay res_xhigh_po, and with ngspice's default
+       trtol of 7 a nominal carry run at tt put RF's inner joints near -1.4 kV after a trim bit
+       changed. Every bench of isl_integrator now runs with trtol=1, and the root stays a listed
+       miss (islora:miss:rf_transient_root).
+
+Findings of the review of the solving rules
+-------------------------------------------
+
+The plan changed how the benches of isl_integrator solve (one load a deck, a nodeset of the analog
+nets, checks after every solve, a startup bench of one transient) and moved the compensation
+resistors to res_high_po, and the changed plan was read once more. The figures in the last column
+come from the runs of the CS/DN study, "Benches solved once per deck".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - A startup bench without a nodeset that starts a DC sweep from a fresh operating point always
+       steps, so with the new checks its rows could never pass. With only VDD and IBIAS ramping, VCM,
+       DUMP and LREF sit at 0.9 V over VDD = 0 at t = 0, past the 0.5 V guard.
+     - blocks startup, x_tracking
+     - One transient a run. VDD, IBIAS, VCM, DUMP, LREF and VIN ramp from 0 together, and each
+       digital input is VDD times a level source, so the code, CAL and trim bits rise with the supply.
+       The transient starts from the zero state with uic and solves no operating point at all:
+       solved, that state stepped in 29 of 30 samples at ss_hot. At code 4095 the trim search and a
+       slow VIN sweep to VCM - 0.6 V, VCM + 0.6 V and back follow in the same run, at the corners
+       with nominal devices.
+     - startup bench (tests/test_startup.py on a stand-in). Nominal runs at tt, ss_hot, ff_cold and
+       ss_hot_fastrc read x_error_mv 0.27, 0.11, 0.83 and 0.60 mV and x_error_peak_mv 2.42, 2.27, 3.29
+       and 4.01 mV, 30 samples at tt 0.16 to 3.58 mV, none void.
+   * - 18
+     - A nominal nodeset steers every mismatch sample toward the nominal state, and the startup bench
+       powered up only the tt samples, so a sample at ss_hot with another state would pass the carry
+       rows unseen.
+     - hides a fault
+     - The startup bench runs the 30 samples at ss_hot as well, under the project row startup_ss_hot.
+     - 30 startup samples at ss_hot read x_error_mv 0.01 to 3.39 mV, none void. The row waits for
+       isl_integrator to be named in signoff (islora:integrator_in_signoff).
+   * - 19
+     - ngspice only warns about a nodeset on a net that does not exist, so a renamed net makes the
+       nodeset partial, which once converged on VOUT = 1.798 V with RF at -277 V. Trim trials move
+       VOUT far from the nominal nodeset, and the solve that writes the nodeset was unchecked.
+     - hides a fault
+     - The warning voids the run (islora.measure.solve). `islora nodeset` writes each corner's nodeset
+       from a power-up, trim search and settle in the startup bench's deck and a checked operating
+       point at code 4095. It leaves out the nets that follow the code or the trim bits and keeps the
+       comparator's nets at CAL low, without which every code stepped at ss_hot_fastrc. The carry
+       bench runs the trim search as a transient from its operating point at code 0, where VOUT sits
+       near VCM whatever the mismatch, and reads the untrimmed offset at the end of the first trial,
+       so no operating point is solved with VOUT on a rail.
+     - tests/test_solve.py checks the rules against ngspice's own wording, and tests/test_nodeset.py
+       keeps the partial nodeset as a case: on the current netlist it needs gmin stepping (1,506
+       iterations), which voids it. The 30 carry samples at tt went through every trim trial with
+       no void run, each code in at most 45 Newton iterations.
+   * - 20
+     - At 2.5 s a solve, 64 carry runs take 85 CPU minutes, and the untrimmed offset at every code
+       doubled the solves, so CI on two cores would run near two hours.
+     - blocks CI
+     - The decoder netlist has 200 devices where it had 376, the CS/DN's source resistors are
+       res_high_po, a carry run loads once and solves 13 operating points from the nodeset, the pairs
+       beside the carries moved to the carry_high bench, and a startup sample stops after its power-up.
+       Each run prints its loads, resets, operating points and largest Newton count, and
+       `make check-benches` fails a run over the budget.
+     - a carry run takes 32 to 62 CPU s and a startup sample 10 to 26 s, so the 64 and 64 runs of the
+       rows need about 65 CPU minutes. Two-core CI wall time is measured at each landing that adds a
+       bench.
+   * - 21
+     - A class-AB control of low-threshold devices around regular output devices leaves the floating
+       PMOS at 2 VSG(lvt) - VSG(pfet_01v8), between -0.26 and +0.26 V over the corners, and regular
+       output devices need 1.75 to 1.91 V at ss, -40 C.
+     - blocks supply
+     - The whole class-AB loop is low-threshold, the lower stack in its own n-well, with the
+       quiescent spread checked over 30 samples.
+     - open (islora:opamp_class_ab)
 
 Figures of the plan that the project's runs correct
 ---------------------------------------------------

@@ -140,8 +140,8 @@ Rc is a res_high_po of the kit's narrowest fixed width, 0.35 um, and 7.30 um lon
 res_xhigh_po in series with a capacitor has a second, non-physical root of each step's equations
 (design review, row 16), because the body of its model falls to zero at some tens to hundreds of
 volts. The body of res_high_po is a plain resistor in the kit's combined library, so Rc has no such
-root, and the CS/DN's Rz and Rd are res_high_po for the same reason. R, RF and every other resistor
-stay res_xhigh_po.
+root. Every resistor of the CS/DN is res_high_po for the same reason (CS/DN study, "The resistors"),
+and R and RF stay res_xhigh_po.
 
 The sizing reads Rc from ``high_po()`` in islora/devices/passives.py, which follows the kit's model
 card and corner parameters: 325 ohm per square (277 low, 370 high), one head of 345.8 ohm um over the

@@ -1,4 +1,4 @@
-"""Command line: islora tables | size | schematic | layout."""
+"""Command line: islora tables | size | schematic | nodeset | layout."""
 
 import argparse
 import sys
@@ -27,6 +27,9 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="Magic Tcl for each cell, and the GDS")
     layout.add_argument("--out", default="build/layout")
 
+    from .measure import nodeset
+    nodeset.parser(commands)
+
     args = parser.parse_args(argv)
     if args.command == "tables":
         from .devices import mismatch, tables
@@ -45,6 +48,8 @@ def main(argv=None):
             from .sizing import csdn as step
         else:
             from .sizing import opamp as step
+    elif args.command == "nodeset":
+        step = nodeset
     elif args.command == "schematic":
         from .schematic import write as step
     else:

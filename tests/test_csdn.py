@@ -342,28 +342,40 @@ def test_derived_figures_by_hand():
         assert values["unit_current_most_ua"] - values["unit_current_least_ua"] == pytest.approx(2 * peak, abs=2e-4)
 
 
-@pytest.mark.parametrize("name, value, figure", [("rd", "damping_r", "damping_ohm"),
-                                                 ("rz", "compensation_r", "compensation_ohm")])
-def test_series_resistors_are_res_high_po_at_their_values(name, value, figure):
+@pytest.mark.parametrize("name, value, figure", [("rd", 25e3, "damping_ohm"), ("rz", 80e3, "compensation_ohm"),
+                                                 ("rxn", 0.3 / 3.5e-6, "degeneration_ohm")])
+def test_resistors_with_a_figure_are_res_high_po_at_their_values(name, value, figure):
     data = design()
-    sizes = csdn.Sizes()
     device = data["device"][name]
-    assert device["kind"] == "res_high_po" and device["w"] == sizes.high_po_w
-    assert high_po(device["w"], device["l"]) == pytest.approx(getattr(sizes, value), rel=1e-3)
+    assert device["kind"] == "res_high_po" and device["w"] == csdn.Sizes().resistor_w
+    assert high_po(device["w"], device["l"]) == pytest.approx(value, rel=1e-3)
     for corner_name, corner in kit.CORNERS.items():
         drawn = high_po(device["w"], device["l"], corner.passives, corner.temp, corner.process)
         assert data["predicted"][corner_name][figure] == pytest.approx(drawn, abs=1e-3)
 
 
+def test_every_resistor_of_the_core_is_res_high_po_at_its_drop():
+    # the source resistors drop 0.3 V at I_B, and the cascode lines' 0.68 and 0.5 V at the 2 uA of one IBIAS unit
+    sizes = csdn.Sizes()
+    drops = {"rref": 0.3 / 3.5e-6, "rxn": 0.3 / 3.5e-6, "rxp": 0.3 / 3.5e-6, "rcn": 0.68 / 2e-6, "rcp": 0.5 / 2e-6,
+             **{f"r{side}{unit}": 0.3 / 3.5e-6 for side in "np" for unit in range(csdn.UNITS)}}
+    resistors = {device.name: device for device in csdn.core_devices(sizes) if device.kind.startswith("res_")}
+    assert set(resistors) == set(drops) | {"rd", "rz"}
+    for name, value in drops.items():
+        device = resistors[name]
+        assert device.kind == "res_high_po" and device.w == sizes.resistor_w, name
+        assert high_po(device.w, device.l) == pytest.approx(value, rel=1e-3), name
+
+
 def test_resistor_mismatch_by_hand():
+    # one 0.35 um res_high_po: body 0.0206 / sqrt(W L), head 0.063 / sqrt(W) on 345.8312 ohm um over its width
     device = next(device for device in csdn.core_devices() if device.name == "rxn")
-    resistance = csdn.passives.xhigh_po
-    heads = resistance(device.w, 0.0592)
-    body = resistance(device.w, device.l) - heads
-    expected = math.hypot(body * 0.0464 / math.sqrt(device.w * device.l),
-                          math.sqrt(2) * heads / 2 * 0.063 / math.sqrt(device.w)) / (body + heads)
-    assert csdn.resistor_sigma(device, resistance, kit.CORNERS["tt"]) == pytest.approx(expected, rel=1e-12)
-    assert 0.004 < expected < 0.006
+    weff = 0.35 - 0.001 - 0.0672 * (0.69 - 0.35)
+    head = 345.8312 / (weff + 0.1558)
+    body = 325 * (device.l + 0.247) / weff * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)
+    expected = math.hypot(body * 0.0206 / math.sqrt(0.35 * device.l), head * 0.063 / math.sqrt(0.35)) / (body + head)
+    assert csdn.resistor_sigma(device, kit.CORNERS["tt"]) == pytest.approx(expected, rel=1e-9)
+    assert 0.0036 < expected < 0.0041
 
 
 def test_current_sigma_by_hand():
@@ -546,7 +558,7 @@ def test_nodal_model_with_simulated_low_threshold_devices(nominal):
     corner = kit.CORNERS["ss_hot_fastrc"]
     tables, _, inputs = csdn.load_inputs(TABLES)
     sizes = csdn.Sizes()
-    core = csdn.Core(sizes, corner, tables["ss_hot_fastrc"], csdn.resistor_values(sizes, corner, as_ngspice),
+    core = csdn.Core(sizes, corner, tables["ss_hot_fastrc"], csdn.resistor_values(sizes, corner),
                      csdn.chain(inputs.r, corner, as_ngspice), simulated_figures(values, LOW_THRESHOLD))
     pole, _ = core.pole()
     assert pole == pytest.approx(values["pole"], rel=MODEL_RELATIVE)
@@ -582,13 +594,6 @@ def test_supply_current_at_tt_against_ngspice(nominal):
     assert design()["predicted"]["tt"]["supply_ua"] == pytest.approx(nominal["tt"]["idd"] * 1e6, rel=SUPPLY_RELATIVE)
 
 
-SAMPLE_ROOT_MISS = ("islora:miss:integrator_second_state: seed 25's fresh operating point at tt puts the X stage's P "
-                    "source sxp at -28.4 kV, a non-physical root of rxp's res_xhigh_po model; the kit's res_high_po "
-                    "of Rd and Rz draws its mismatch otherwise than res_xhigh_po did, so every sample drew anew "
-                    "(seed 1's X - Y moved from -1.63 to -0.99 mV, though Rd and Rz carry no DC current)")
-
-
-@pytest.mark.xfail(reason=SAMPLE_ROOT_MISS, strict=True)
 def test_every_sample_settles_on_a_physical_solution(samples):
     vdd = kit.CORNERS["tt"].vdd
     stray = {seed: off_rails(sample, vdd) for seed, sample in zip(SEEDS, samples) if off_rails(sample, vdd)}

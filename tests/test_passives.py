@@ -203,11 +203,13 @@ def test_combined_library_gives_the_body_its_temperature_coefficient(devices_in_
 
 # res_high_po, the resistor in series with a capacitor, against ngspice
 
-# the op-amp's Rc and the CS/DN's Rd and Rz as drawn, and one of each other fixed width
-HIGH_PO = [(0.35, 7.3), (0.35, 24.16), (0.35, 79.44), (0.69, 20.0), (1.41, 40.0), (2.85, 10.0), (5.73, 3.0)]
+# the op-amp's Rc and the CS/DN's Rd, Rz, source and cascode-line resistors as drawn, and one of each other
+# fixed width
+HIGH_PO = [(0.35, 7.3), (0.35, 24.16), (0.35, 79.44), (0.35, 85.18), (0.35, 250.3), (0.35, 340.76), (0.69, 20.0),
+           (1.41, 40.0), (2.85, 10.0), (5.73, 3.0)]
 
 
-@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("name", list(kit.CORNERS))
 def test_high_po_against_ngspice(tmp_path, name):
     # +1 V and -1 V across each device, which a linear resistor reads alike
     corner = kit.CORNERS[name]
@@ -243,7 +245,7 @@ def test_high_po_width_follows_the_process():
     assert tt / slow == pytest.approx(1 + 0.011 / (0.35 - 0.001 - 0.0672 * 0.34), rel=0.01)
 
 
-@pytest.mark.parametrize("value, w", [(8.2e3, 0.35), (25e3, 0.35), (80e3, 0.35), (10e3, 1.41)])
+@pytest.mark.parametrize("value, w", [(8.2e3, 0.35), (25e3, 0.35), (80e3, 0.35), (340e3, 0.35), (10e3, 1.41)])
 def test_high_po_length_gives_the_value(value, w):
     length = high_po_length(value, w)
     assert length / HIGH_PO_GRID == pytest.approx(round(length / HIGH_PO_GRID), abs=1e-6)

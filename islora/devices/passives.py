@@ -49,11 +49,15 @@ def high_po(w, l, passives="typ", temp=27.0, process="tt"):
     at ss and ff, which is 3 % of a 0.35 um body.
     """
     weff = high_po_width(w, process)
-    head = CORNERS[passives]["head"] * 345.8312 / (weff + 0.1558)
     body = HIGH_PO_RS[passives] * (l + 0.247) / weff
     delta = temp - HIGH_PO_TNOM
     body *= 1 + HIGH_PO_TC[0] * delta + HIGH_PO_TC[1] * delta**2
-    return body + head
+    return body + high_po_head(w, passives, process)
+
+
+def high_po_head(w, passives="typ", process="tt"):
+    """Resistance in ohm of the head of one res_high_po, which has no temperature coefficient."""
+    return CORNERS[passives]["head"] * 345.8312 / (high_po_width(w, process) + 0.1558)
 
 
 def high_po_length(value, w, passives="typ", temp=27.0):

@@ -1,35 +1,53 @@
-"""Post script of the carry bench: DNL at the carries and the output offset over every code.
+"""Post script of the carry benches: DNL at the carries and the output offset over every code.
 
-The bench holds one isl_integrator, runs the trim search, and then steps its code with alterparam and reset, so every
-code sees the same mismatch sample and the same trim code. Each code gets an AC run at 100 Hz, from which we take the
-gain G = |vout/vin|, and the deck's .option keepopinfo keeps that run's own operating point as a plot of its own, from
-which we take VOUT - VCM. So the gain and the offset of a code come from one operating point, and each code costs one
-fresh operating point rather than two. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1. The operating points are
-then taken once more at the centre trim code for the untrimmed offset.
+The bench holds one isl_integrator at full supply and runs the trim search in one transient from its operating point
+at code 0, and then steps its code with alter on the code's level sources, so every code sees the same mismatch sample
+and the same trim code in one load of the circuit. Each code gets an AC run at 100 Hz, from which we take the gain G = |vout/vin|, and the deck's .option
+keepopinfo keeps that run's own operating point as a plot of its own, from which we take VOUT - VCM and X - VCM.
+Every operating point starts from the corner's nodeset. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1.
+
+The carry bench holds the locked carries and code 4095, with the untrimmed offset at code 4095, which is VOUT - VCM at
+the end of the search's first trial (trim.first_trial_offset). An operating point at the centre trim code put VOUT on a
+rail for samples with a large offset, far from the nodeset, and went to gmin stepping. The carry_high bench holds the
+pairs beside the carries, which only the corners with nominal devices need.
 """
 
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import post, trim
+from . import integrator, post, solve, trim
 
 FULL_SCALE = 4095
 LOCKED_PAIRS = ((63, 64), (127, 128), (255, 256), (511, 512), (1023, 1024), (2047, 2048))
-HIGH_PAIRS = ((3839, 3840), (3840, 3841), (4094, 4095))
-CODES = tuple(sorted({code for pair in LOCKED_PAIRS + HIGH_PAIRS for code in pair} | {FULL_SCALE}))
+HIGH_PAIRS = ((256, 257), (512, 513), (1024, 1025), (2048, 2049), (3839, 3840), (3840, 3841), (4094, 4095))
 GAIN_HZ = 100.0
+# the budget of a run in operating points: six trim trials, 21 codes and the untrimmed offset
+OPERATING_POINTS_MAX = 28
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    pairs: tuple
+    figure: str
+    untrimmed: bool
+
+    @property
+    def codes(self):
+        return tuple(sorted({code for pair in self.pairs for code in pair} | {FULL_SCALE}))
+
+
+CARRY = Bench("carry", LOCKED_PAIRS, "dnl_min_lsb", untrimmed=True)
+HIGH = Bench("carry_high", HIGH_PAIRS, "dnl_high_min_lsb", untrimmed=False)
+CODES = CARRY.codes
 
 AC_HEADER = ("frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)")
-# Nets an operating point must hold inside the supply (post.outside_supply): VOUT, and the sources of the X
-# stage, the P reference and every unit's copies, each on a res_xhigh_po. A fresh operating point can land on a
-# non-physical root of the kit's resistor model, with a source node kilovolts away or VOUT past the supply
-# (CS/DN study, "The benches on the integrator"), and a run that does is void.
-GUARDED = ("v(vout)", "v(xdut.xcsdn.sxn)", "v(xdut.xcsdn.sxp)", "v(xdut.xcsdn.spref)",
-           *(f"v(xdut.xcsdn.s{side}{unit})" for unit in range(16) for side in "np"))
+GUARDED = integrator.guarded()
 # an operating point has no sweep, so ngspice writes one of its vectors as the scale, whichever comes first
-OPERATING_POINT_HEADER = (None, "v(vdd)", "v(vcm)") + GUARDED
+OPERATING_POINT_HEADER = (None, "v(vdd)", "v(vcm)", trim.PROBE) + GUARDED
 
 
 class CarryError(RuntimeError):
@@ -40,8 +58,8 @@ def gain_file(code):
     return f"carry_code{code}.txt"
 
 
-def operating_point_file(code, trimmed=True):
-    return f"carry_op{code}.txt" if trimmed else f"carry_untrimmed_op{code}.txt"
+def operating_point_file(code):
+    return f"carry_op{code}.txt"
 
 
 def plot_file(code):
@@ -52,21 +70,18 @@ def plot_file(code):
 AC_OPERATING_POINT = "AC Operating Point"
 
 
-def control():
-    """The deck's .control block: the trim search, every code with the found trim code, then at the centre code."""
+def control(bench=CARRY):
+    """The deck's .control block: the trim search, then every code with the found trim code."""
     sweep = f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}"
     written = " ".join(OPERATING_POINT_HEADER[1:])
     lines = ["* every AC run keeps its own operating point as the plot before it", ".option keepopinfo",
-             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(), "",
-             "* codes with the trim: the gain from the AC run, then the offset from its operating point"]
-    for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", sweep, f"wrdata {gain_file(code)} v(vout) v(vin)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(powered=True), "resume",
+             *solve.marker("trim_search", "tran"), f"wrdata {trim.WAVE_FILE} {' '.join(trim.wave_columns(GUARDED))}",
+             "", "* codes with the trim: the gain from the AC run, then the offsets from its operating point"]
+    for code in bench.codes:
+        lines += [*trim.set_code(code), sweep, *solve.marker(f"code{code}"), f"wrdata {gain_file(code)} v(vout) v(vin)",
                   "setplot previous", f"echo $curplotname > {plot_file(code)}",
                   f"wrdata {operating_point_file(code)} {written}", ""]
-    lines += ["* codes at the centre trim code", f"alterparam trim = {trim.CENTRE}"]
-    for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"wrdata {operating_point_file(code, trimmed=False)} {written}", ""]
     return "\n".join(lines[:-1] + [".endc"])
 
 
@@ -107,26 +122,27 @@ def gain(folder, code):
     return abs(vout / vin)
 
 
-def offset(folder, code, trimmed=True):
+def offset(folder, code):
     """V(VOUT) - V(VCM) at one code, in volts."""
-    path = Path(folder) / operating_point_file(code, trimmed)
+    path = Path(folder) / operating_point_file(code)
     if not path.is_file():
-        state = "with the trim" if trimmed else "at the centre trim code"
-        raise CarryError(f"{path} is missing, so there is no operating point at code {code} {state}")
-    if trimmed:
-        plot = Path(folder) / plot_file(code)
-        if not plot.is_file():
-            raise CarryError(f"{plot} is missing, so the plot that {path.name} was written from is not known")
-        name = plot.read_text().strip()
-        if name != AC_OPERATING_POINT:
-            raise CarryError(f"{path.name} was written from the plot '{name}', not from the AC run's operating point "
-                             f"('{AC_OPERATING_POINT}')")
-    _, vdd, vcm, *guarded = read(path, OPERATING_POINT_HEADER)
+        raise CarryError(f"{path} is missing, so there is no operating point at code {code} with the trim")
+    plot = Path(folder) / plot_file(code)
+    if not plot.is_file():
+        raise CarryError(f"{plot} is missing, so the plot that {path.name} was written from is not known")
+    name = plot.read_text().strip()
+    if name != AC_OPERATING_POINT:
+        raise CarryError(f"{path.name} was written from the plot '{name}', not from the AC run's operating point "
+                         f"('{AC_OPERATING_POINT}')")
+    _, vdd, vcm, x, *guarded = read(path, OPERATING_POINT_HEADER)
     for net, value in zip(GUARDED, guarded):
         reason = post.outside_supply(net, value, vdd)
         if reason:
             raise CarryError(f"{path}: {reason}, so the operating point at code {code} fell on a {post.VOID} and the "
                              "run is void")
+    if not abs(x - vcm) < integrator.X_LIMIT_V:
+        raise CarryError(f"{path}: X - VCM reads {(x - vcm) * 1e3:.4g} mV at code {code}, where "
+                         f"{integrator.X_LIMIT_V * 1e3:g} mV is the limit, so the run is void")
     return guarded[0] - vcm
 
 
@@ -135,47 +151,51 @@ def dnl(gains, pair):
     return (gains[high] - gains[low]) / (gains[FULL_SCALE] / FULL_SCALE) - 1
 
 
-def require_every_code(values, what):
-    for code in CODES:
+def require_every_code(values, what, codes):
+    for code in codes:
         if code not in values:
             raise CarryError(f"the {what} at code {code} is missing")
         if not math.isfinite(values[code]):
             raise CarryError(f"the {what} at code {code} is {values[code]:g}")
 
 
-def figures_of(gains, offsets, untrimmed, trim_code):
-    """Per-code figures, per-pair DNL and the judged figures, from G and VOUT - VCM (volts) per code."""
-    require_every_code(gains, "gain")
-    for code in CODES:
+def figures_of(gains, offsets, untrimmed, trim_code, bench=CARRY):
+    """Per-code figures, per-pair DNL and the judged figures, from G and VOUT - VCM (volts) per code; untrimmed is
+    VOUT - VCM at code 4095 at the centre trim code, or None for a bench without it."""
+    codes = bench.codes
+    require_every_code(gains, "gain", codes)
+    for code in codes:
         if gains[code] <= 0:
             raise CarryError(f"the gain at code {code} is {gains[code]:g}, where it must be positive and finite")
-    require_every_code(offsets, "offset with the trim")
-    require_every_code(untrimmed, "offset at the centre trim code")
+    require_every_code(offsets, "offset with the trim", codes)
+    if bench.untrimmed and (untrimmed is None or not math.isfinite(untrimmed)):
+        raise CarryError(f"the offset at code {FULL_SCALE} at the centre trim code is {untrimmed}")
 
-    steps = {pair: dnl(gains, pair) for pair in LOCKED_PAIRS + HIGH_PAIRS}
-    worst = max(CODES, key=lambda code: abs(offsets[code]))
-    lines = [(f"gain_code{code}", gains[code]) for code in CODES]
-    lines += [(f"offset_mv_code{code}", offsets[code] * 1e3) for code in CODES]
+    steps = {pair: dnl(gains, pair) for pair in bench.pairs}
+    worst = max(codes, key=lambda code: abs(offsets[code]))
+    lines = [(f"gain_code{code}", gains[code]) for code in codes]
+    lines += [(f"offset_mv_code{code}", offsets[code] * 1e3) for code in codes]
     lines += [(f"dnl_lsb_{low}_{high}", value) for (low, high), value in steps.items()]
-    lines += [("trim_code", trim_code),
-              ("dnl_min_lsb", min(steps[pair] for pair in LOCKED_PAIRS)),
-              ("dnl_high_min_lsb", min(steps[pair] for pair in HIGH_PAIRS)),
-              ("vout_offset_code", worst),
-              ("vout_offset_mv", abs(offsets[worst]) * 1e3),
-              ("vout_offset_untrimmed_mv", max(abs(untrimmed[code]) for code in CODES) * 1e3)]
+    lines += [("trim_code", trim_code), (bench.figure, min(steps.values())), ("vout_offset_code", worst),
+              ("vout_offset_mv", abs(offsets[worst]) * 1e3)]
+    if bench.untrimmed:
+        lines.append(("vout_offset_untrimmed_mv", abs(untrimmed) * 1e3))
     return lines
 
 
-def figures(folder):
+def figures(folder, bench=CARRY):
+    counts = solve.check(folder)
     trim_code = trim.read_code(folder)
-    gains = {code: gain(folder, code) for code in CODES}
-    offsets = {code: offset(folder, code) for code in CODES}
-    untrimmed = {code: offset(folder, code, trimmed=False) for code in CODES}
-    return figures_of(gains, offsets, untrimmed, trim_code)
+    rows = trim.check_wave(folder, GUARDED, trim_code, integrator.X_LIMIT_V)
+    gains = {code: gain(folder, code) for code in bench.codes}
+    offsets = {code: offset(folder, code) for code in bench.codes}
+    untrimmed = trim.first_trial_offset(rows) if bench.untrimmed else None
+    return figures_of(gains, offsets, untrimmed, trim_code, bench) + counts
 
 
-def main(argv=None):
-    return post.main("carry", figures, (CarryError, trim.TrimError), argv)
+def main(argv=None, bench=CARRY):
+    return post.main(bench.name, lambda folder: figures(folder, bench),
+                     (CarryError, trim.TrimError, solve.SolveError), argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Running a bench's post script: read the run folder, print the figures, or fail with a message."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,6 +29,33 @@ def wrdata_lines(path, error):
     if not lines:
         raise error(f"{path} is empty")
     return lines
+
+
+def table(path, header, error):
+    """Rows of a transient's wrdata file, by column name, with time rising and every value a finite number."""
+    path = Path(path)
+    lines = wrdata_lines(path, error)
+    names = [word.lower() for word in lines[0]]
+    if names != list(header):
+        raise error(f"{path}: the header reads {' '.join(lines[0])}, but the deck writes {' '.join(header)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise error(f"{path} line {number}: {len(words)} columns where the header has {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{path} line {number}: not a row of numbers: {' '.join(words)}") from None
+        if not all(map(math.isfinite, values)):
+            raise error(f"{path} line {number}: a value is not finite")
+        rows.append(dict(zip(header, values)))
+    if len(rows) < 2:
+        shown = "1 row" if len(rows) == 1 else f"{len(rows)} rows"
+        raise error(f"{path} holds {shown} of numbers, where the deck writes a whole run")
+    times = [row["time"] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise error(f"{path}: the time does not rise")
+    return rows
 
 
 def main(bench, figures, error, argv=None):

@@ -1,9 +1,10 @@
 """Runs the integrator's benches on its schematic netlist outside signoff, at chosen corners and mismatch seeds.
 
 Each run gets its own folder with the bench deck, the corner's model section from the kit's combined library (as
-signoff writes it), `.option seed` for a mismatch sample, and the netlist of build/netlist included by its full
-path. ngspice runs the deck with one thread, then the bench's post script reads the folder, and the figures of
-every run go to summary.json beside the runs.
+signoff writes it), `.option seed` for a mismatch sample, and the netlist of build/netlist and the corner's nodeset
+of build/nodeset included by their full paths. A mismatch sample of the startup bench ends after the supply ramps.
+ngspice runs the deck with one thread, then the bench's post script reads the folder, and the figures of every run
+go to summary.json beside the runs. With --budget a run that exceeds the budget's counts fails.
 
 A known weakness can be named with --listed-miss: a run whose post script voids it for a non-physical root of the
 models then counts as that miss of signoff/pending, which must list it, and not as a failure. Any other failure,
@@ -21,11 +22,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..kit import CORNERS, kit
+from . import carry, solve
 from .post import VOID
 
 ROOT = Path(__file__).resolve().parents[2]
 
 NETLIST = ROOT / "build/netlist/isl_integrator.spice"
+NODESETS = ROOT / "build/nodeset"
+BENCHES = ("carry", "carry_high", "startup")
+# operating points a run may solve; the startup bench's transients start from the zero state and solve none
+OPERATING_POINTS_MAX = {"carry": carry.OPERATING_POINTS_MAX, "carry_high": carry.OPERATING_POINTS_MAX, "startup": 0}
 BINARY_NETLIST = ROOT / "build/netlist/isl_csdn_binary.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -50,8 +56,9 @@ def binary_netlist(integrator=NETLIST, binary=BINARY_NETLIST):
     return text.rstrip("\n") + "\n\n" + cell
 
 
-def deck(bench, corner_name, seed=None, benches=ROOT / "benches", netlist=NETLIST):
-    """The bench deck with the corner's models, the seed and the netlist's full path."""
+def deck(bench, corner_name, seed=None, benches=ROOT / "benches", netlist=NETLIST, nodesets=NODESETS):
+    """The bench deck with the corner's models, the seed, the netlist's full path and the corner's nodeset (none
+    where nodesets is None)."""
     path = Path(benches) / f"{bench}.spice"
     if not path.is_file():
         raise RunError(f"{path} is missing; run islora schematic first")
@@ -68,6 +75,15 @@ def deck(bench, corner_name, seed=None, benches=ROOT / "benches", netlist=NETLIS
             lines.append(header.rstrip())
         elif line.startswith(".include ") and "isl_integrator.spice" in line:
             lines.append(f".include {netlist}")
+        elif line.startswith(".include ") and "/nodeset/" in line:
+            if nodesets is None:
+                continue
+            path = Path(nodesets) / f"{corner_name}.spice"
+            if not path.is_file():
+                raise RunError(f"{path} is missing; run islora nodeset first")
+            lines.append(f".include {path}")
+        elif line.strip() == ".param sweep=1" and seed is not None:
+            lines.append(".param sweep=0")
         elif re.fullmatch(r"\.param vdd=\S+", line.strip()):
             continue
         else:
@@ -76,6 +92,7 @@ def deck(bench, corner_name, seed=None, benches=ROOT / "benches", netlist=NETLIS
 
 
 def run(bench, corner_name, seed, out, netlist=NETLIST):
+    """One run in its own folder, with its figures, its counts and the CPU seconds of ngspice."""
     label = corner_name if seed is None else f"{corner_name}_seed{seed:02d}"
     folder = out / bench / label
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,17 +101,24 @@ def run(bench, corner_name, seed, out, netlist=NETLIST):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.spice").write_text(deck(bench, corner_name, seed, netlist=netlist))
     started = time.time()
-    with (folder / "run.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    with (folder / solve.LOG).open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.time() - started
     post = subprocess.run([sys.executable, "-m", f"islora.measure.{bench}", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
     figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
     result = {"bench": bench, "corner": corner_name, "seed": seed, "seconds": round(seconds, 1),
-              "ngspice_exit": done.returncode, "post_exit": post.returncode, "figures": figures}
+              "cpu_seconds": round(usage.ru_utime + usage.ru_stime, 1), "ngspice_exit": process.returncode,
+              "post_exit": post.returncode, "figures": figures}
     if post.returncode:
         result["error"] = post.stderr.strip()
+    try:
+        result["over_budget"] = solve.read(folder).over_budget(OPERATING_POINTS_MAX[bench])
+    except solve.SolveError as error:
+        result["over_budget"] = [str(error)]
     return result
 
 
@@ -107,9 +131,12 @@ def listed(key, pending=PENDING):
     return any(line.split()[:1] == [key] for line in lines)
 
 
-def verdict(result, miss=None):
-    """'passed', 'failed', or 'miss' for a run that the listed miss covers."""
+def verdict(result, miss=None, budget=False):
+    """'passed', 'failed', or 'miss' for a run that the listed miss covers; with budget, a run over the budget's
+    counts fails."""
     if result["ngspice_exit"]:
+        return "failed"
+    if budget and result.get("over_budget", ["no counts"]):
         return "failed"
     if result["post_exit"]:
         return "miss" if miss and VOID in result.get("error", "") else "failed"
@@ -118,13 +145,16 @@ def verdict(result, miss=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["carry", "startup"])
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--corners", nargs="+", default=["tt"], choices=list(CORNERS))
     parser.add_argument("--seeds", type=int, default=0, help="mismatch samples at each corner, seeds 1 to N (0: nominal)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--out", default="build/studies/csdn")
     parser.add_argument("--csdn", choices=["pointer", "binary"], default="pointer",
                         help="binary: the study cell isl_csdn_binary in place of isl_csdn")
+    parser.add_argument("--budget", action="store_true",
+                        help="fail a run that loads more than once, resets, or exceeds the operating points or the "
+                             "Newton iterations of a solve that the budget allows")
     parser.add_argument("--listed-miss", metavar="KEY",
                         help="count a run voided for a non-physical root as this row of signoff/pending")
     args = parser.parse_args(argv)
@@ -163,10 +193,11 @@ def main(argv=None):
     for result in results:
         shown = {name: value for name, value in result["figures"].items()
                  if not re.search(r"_code\d+$|^dnl_lsb_|^x_minus_y", name)}
-        outcome = verdict(result, args.listed_miss)
+        outcome = verdict(result, args.listed_miss, args.budget)
         note = f" (listed miss {args.listed_miss})" if outcome == "miss" else ""
-        print(f"{args.bench} {result['corner']} seed {result['seed']} {result['seconds']:.0f} s{note}: "
-              + (result.get("error") or json.dumps(shown)))
+        over = "; over the budget: " + "; ".join(result["over_budget"]) if args.budget and result["over_budget"] else ""
+        print(f"{args.bench} {result['corner']} seed {result['seed']} {result['seconds']:.0f} s, "
+              f"{result['cpu_seconds']:.0f} CPU s{note}: " + (result.get("error") or json.dumps(shown)) + over)
         failed += outcome == "failed"
     return 1 if failed else 0
 

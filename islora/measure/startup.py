@@ -1,59 +1,47 @@
-"""Post script of the startup bench: X - Y of the CCII after a supply ramp and while VIN is swept down, up and down.
+"""Post script of the startup bench: X - Y of the CCII after a supply ramp, and while VIN is swept down, up and down.
 
-The deck trims the block at full supply, then runs two transients that ramp VDD, IBIAS and the VDD/2 references from
-0. The first, at code 0, ends at the end of the ramp. The second, at code 4095, goes on in the same run: VIN moves
-from VCM to VCM - 0.6 V, up to VCM + 0.6 V and back down to VCM - 0.6 V, slowly against the X loop, with a hold at
-each end. A second, latched operating point of the X loop shows as X away from Y after a ramp or in one direction.
+Each run of the deck is one transient from the zero state (uic) in which VDD, IBIAS, VCM, DUMP, LREF and VIN ramp
+together, so no operating point is solved and there is no nodeset. The first transient ramps at code 0
+and ends 20 us after the ramp. The second ramps at code 4095; at a corner with nominal devices it goes on with the
+trim search and then moves VIN slowly from VCM to VCM - 0.6 V, up to VCM + 0.6 V and back down, with a hold at each
+end, while a mismatch sample (deck parameter sweep = 0) ends it after the ramp as well. A second, latched operating
+point of the X loop shows as X away from Y after a ramp or in one direction of the sweep.
 
-The sweep is a transient and not a DC sweep, because ngspice's DC sweep does not carry this circuit from one point to
-the next: every point of it fell back to a fresh operating point with gmin stepping, so the two directions were the
-same computation and each point could land on a non-physical root of the resistor model (CS/DN study, "The startup
-sweep"). In a transient each time point starts from the one before, as the circuit does.
-
-The post script also holds every written net inside the supply (post.outside_supply): the nets on a
-res_xhigh_po whose only other connection is a transistor's source are the ones where the kit's resistor model has
-non-physical roots, kilovolts away, and a run that reaches one is void. The nets between a resistor and a capacitor
-had such roots too until their resistors became res_high_po, and they stay guarded.
+The post script also holds the guarded nets inside the supply at every time point (post.outside_supply), where the
+kit's resistor model has non-physical roots, and a run that reaches one is void.
 """
 
 import math
 import sys
 from pathlib import Path
 
-from . import post, trim
+from . import integrator, post, solve, trim
 
-RAMP_S = 20e-6
-# The X loop's poles are above 20 MHz, so 20 us after the ramp also leaves time for its bias lines, which start
-# from 0 with IBIAS. VOUT needs several RF C (30 us) more, but X - Y hardly depends on it.
-SETTLE_S = 20e-6
-RAMP_STOP_S = RAMP_S + SETTLE_S
-# The largest time step. 0.5 us read the same to 0.01 mV as 50 ns in a first version of the sweep. With res_xhigh_po
-# in the compensation networks, steps this long met a non-physical root of its model (CS/DN study, "The resistor
-# model's root in a transient"), which read() catches; 1 us fell on it at tt in the X loop, 0.5 us in the op-amp.
-STEP_S = 0.5e-6
+RAMP_S = trim.RAMP_S
+RAMP_STOP_S = trim.SEARCH_START_S
+STEP_S = trim.STEP_S
 RAMP_CODES = (0, 4095)
 SWEEP_CODE = 4095
 SWING_V = 0.6
-# VIN - VCM of the sweep source against time, in the code-4095 run: 0.6 V in 25 us is 24 V/ms, and the X loop's
-# own lag at 20 MHz turns that into under 0.2 mV.
-SWEEP = ((0.0, 0.0), (40e-6, 0.0), (65e-6, -SWING_V), (70e-6, -SWING_V), (95e-6, 0.0), (120e-6, SWING_V),
-         (125e-6, SWING_V), (150e-6, 0.0), (175e-6, -SWING_V), (180e-6, -SWING_V))
+# VIN - VCM of the sweep source against time, after the trim search and 20 us with CAL low: 0.6 V in 25 us is
+# 24 V/ms, and the X loop's own lag at 20 MHz turns that into under 0.2 mV.
+SWEEP_START_S = trim.SETTLED_S
+SWEEP = tuple((SWEEP_START_S + time, value) for time, value in (
+    (0.0, 0.0), (25e-6, -SWING_V), (30e-6, -SWING_V), (55e-6, 0.0), (80e-6, SWING_V), (85e-6, SWING_V),
+    (110e-6, 0.0), (135e-6, -SWING_V), (140e-6, -SWING_V)))
+SWEEP = ((0.0, 0.0),) + SWEEP
 SWEEP_STOP_S = SWEEP[-1][0]
 SWEEP_SOURCE = "vsweep"
 # where each reading is taken in the code-4095 run, and the VIN - VCM that the sweep source holds there
-READINGS = (("ramp_code4095", RAMP_STOP_S, 0.0), ("low_up", 70e-6, -SWING_V), ("vcm_up", 95e-6, 0.0),
-            ("high_up", 120e-6, SWING_V), ("high_down", 125e-6, SWING_V), ("vcm_down", 150e-6, 0.0),
-            ("low_down", 180e-6, -SWING_V))
+READINGS = (("low_up", SWEEP[3][0], -SWING_V), ("vcm_up", SWEEP[4][0], 0.0), ("high_up", SWEEP[5][0], SWING_V),
+            ("high_down", SWEEP[6][0], SWING_V), ("vcm_down", SWEEP[7][0], 0.0), ("low_down", SWEEP[9][0], -SWING_V))
 PEAKS = ("low_up", "high_up", "high_down", "low_down")
 # a time point this close to a reading's time is taken as it; the PWL corners are break points of the run
 TIME_TOLERANCE_S = 1e-12
 OFFSET_TOLERANCE_V = 1e-6
 
-PROBE = "v(xdut.x)"
-# nets on a resistor with no other DC path but a capacitor or a source: the damping and compensation nodes of the
-# X loop, the op-amp's Rc node, and the sources of the X stage and the P reference
-GUARDED = ("v(xdut.xcsdn.xd)", "v(xdut.xcsdn.ez)", "v(xdut.xcsdn.sxn)", "v(xdut.xcsdn.sxp)", "v(xdut.xcsdn.spref)",
-           "v(xdut.xopamp.nc)")
+PROBE = trim.PROBE
+GUARDED = integrator.guarded()
 HEADER = ("time", PROBE, "v(vcm)", "v(vin)", "v(vin_source)", "v(vdd)") + GUARDED
 NODES = (PROBE, "v(vcm)", "v(vin)") + GUARDED
 
@@ -72,44 +60,25 @@ def sweep_wave():
 
 
 def control():
-    """The deck's .control block: the trim search, then the two transients."""
-    step = f"{STEP_S * 1e6:g}u"
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(), ""]
+    """The deck's .control block: the ramp at code 0, then the ramp at code 4095 with the search and the sweep
+    where the deck's sweep parameter is 1."""
     columns = " ".join(HEADER[1:])
-    lines += ["* the supply ramp at code 0", f"alterparam code = {RAMP_CODES[0]}", "reset",
-              f"tran {step} {RAMP_STOP_S * 1e6:g}u", f"wrdata {run_file(RAMP_CODES[0])} {columns}", ""]
-    lines += [f"* the supply ramp at code {SWEEP_CODE}, then VIN down, up and down again in the same run",
-              f"alterparam code = {SWEEP_CODE}", "reset", f"tran {step} {SWEEP_STOP_S * 1e6:g}u",
-              f"wrdata {run_file(SWEEP_CODE)} {columns}"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "",
+             "* the supply ramp at code 0", *trim.power_up(RAMP_STOP_S, 0, trim.CENTRE),
+             *solve.marker("ramp_code0", "tran"), f"wrdata {run_file(0)} {columns}", "",
+             f"* the supply ramp at code {SWEEP_CODE}, then the trim search and VIN down, up and down in the same run",
+             "if sweep > 0", *("  " + line for line in trim.search(SWEEP_STOP_S)), "  resume", "else",
+             *("  " + line for line in trim.power_up(RAMP_STOP_S, SWEEP_CODE, trim.CENTRE)), "end",
+             *solve.marker(f"ramp_code{SWEEP_CODE}", "tran"), f"wrdata {run_file(SWEEP_CODE)} {columns}"]
     return "\n".join(lines + [".endc"])
 
 
 def read(path):
     """Rows of numbers of a wrdata file of this bench, with time rising from 0 and every net inside the supply."""
     path = Path(path)
-    lines = post.wrdata_lines(path, StartupError)
-
-    names = [word.lower() for word in lines[0]]
-    if names != list(HEADER):
-        raise StartupError(f"{path}: the header reads {' '.join(lines[0])}, but the deck writes {' '.join(HEADER)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(HEADER):
-            raise StartupError(f"{path} line {number}: {len(words)} columns where the header has {len(HEADER)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StartupError(f"{path} line {number}: not a row of numbers: {' '.join(words)}") from None
-        if not all(map(math.isfinite, values)):
-            raise StartupError(f"{path} line {number}: a value is not finite")
-        rows.append(dict(zip(HEADER, values)))
-    if len(rows) < 2:
-        shown = "1 row" if len(rows) == 1 else f"{len(rows)} rows"
-        raise StartupError(f"{path} holds {shown} of numbers, where the deck writes a whole run")
-
-    times = [row["time"] for row in rows]
-    if times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise StartupError(f"{path}: the time does not rise from 0")
+    rows = post.table(path, HEADER, StartupError)
+    if not 0 <= rows[0]["time"] <= STEP_S:
+        raise StartupError(f"{path}: the run starts at {rows[0]['time']:g} s, not from the supply ramp's start")
     for row in rows:
         for node in NODES:
             reason = post.outside_supply(node, row[node], row["v(vdd)"], f" at {row['time']:g} s")
@@ -118,11 +87,19 @@ def read(path):
     return rows
 
 
-def at(path, rows, time, offset):
-    """X - Y in volts at a time point of the run, where the sweep source must hold offset."""
+def at(path, rows, time, offset, exact=True):
+    """X - Y in volts at a time of the run, where the sweep source must hold offset; between the two time points
+    around it where exact is False."""
     row = min(rows, key=lambda row: abs(row["time"] - time))
     if abs(row["time"] - time) > TIME_TOLERANCE_S:
-        raise StartupError(f"{path}: no time point at {time:g} s (the nearest is at {row['time']:g} s)")
+        if exact:
+            raise StartupError(f"{path}: no time point at {time:g} s (the nearest is at {row['time']:g} s)")
+        after = next((index for index, row in enumerate(rows) if row["time"] > time), None)
+        if not after or rows[after]["time"] - rows[after - 1]["time"] > STEP_S * (1 + 1e-9):
+            raise StartupError(f"{path}: no time points within {STEP_S:g} s around {time:g} s")
+        before, later = rows[after - 1], rows[after]
+        share = (time - before["time"]) / (later["time"] - before["time"])
+        row = {name: before[name] + share * (later[name] - before[name]) for name in before}
     held = row["v(vin)"] - row["v(vin_source)"]
     if abs(held - offset) > OFFSET_TOLERANCE_V:
         raise StartupError(f"{path}: VIN - VCM reads {held:g} V at {time:g} s, where the sweep holds {offset:g} V")
@@ -130,41 +107,47 @@ def at(path, rows, time, offset):
 
 
 def readings(folder):
-    """X - Y in volts at every reading, by name."""
-    values = {}
+    """X - Y in volts at every reading, by name, and whether the code-4095 run went on with the sweep."""
+    values, swept = {}, False
     for code in RAMP_CODES:
         path = Path(folder) / run_file(code)
         rows = read(path)
-        stop = RAMP_STOP_S if code != SWEEP_CODE else SWEEP_STOP_S
-        if not math.isclose(rows[-1]["time"], stop, rel_tol=1e-9):
-            raise StartupError(f"{path}: the run ends at {rows[-1]['time']:g} s, not at {stop:g} s")
-        if code != SWEEP_CODE:
-            values[f"ramp_code{code}"] = at(path, rows, RAMP_STOP_S, 0.0)
-        else:
+        end = rows[-1]["time"]
+        if code == SWEEP_CODE and math.isclose(end, SWEEP_STOP_S, rel_tol=1e-9):
+            swept = True
+        elif not math.isclose(end, RAMP_STOP_S, rel_tol=1e-9):
+            stops = f"{RAMP_STOP_S:g} s" + (f" or {SWEEP_STOP_S:g} s" if code == SWEEP_CODE else "")
+            raise StartupError(f"{path}: the run ends at {end:g} s, not at {stops}")
+        values[f"ramp_code{code}"] = at(path, rows, RAMP_STOP_S, 0.0, exact=not swept)
+        if swept:
             values.update((name, at(path, rows, time, offset)) for name, time, offset in READINGS)
-    return values
+    return values, swept
 
 
-def figures_of(values, trim_code):
-    """The readings in mV and the judged figures, from X - Y in volts by reading."""
-    names = [f"ramp_code{code}" for code in RAMP_CODES] + ["vcm_up", "vcm_down"]
+def figures_of(values, trim_code=None):
+    """The readings in mV and the judged figures, from X - Y in volts by reading; the sweep's readings and the trim
+    code where the run had the sweep."""
+    swept = trim_code is not None
+    names = [f"ramp_code{code}" for code in RAMP_CODES] + (["vcm_up", "vcm_down"] if swept else [])
     steady = [(f"x_minus_y_mv_{name}", values[name] * 1e3) for name in names]
-    peaks = [(f"x_minus_y_mv_{name}", values[name] * 1e3) for name in PEAKS]
+    peaks = [(f"x_minus_y_mv_{name}", values[name] * 1e3) for name in PEAKS] if swept else []
     for name, value in steady + peaks:
         if not math.isfinite(value):
             raise StartupError(f"{name} is {value:g}")
-    return steady + peaks + [("trim_code", trim_code),
-                             ("x_error_mv", max(abs(value) for _, value in steady)),
-                             ("x_error_peak_mv", max(abs(value) for _, value in peaks))]
+    lines = steady + peaks + [("x_error_mv", max(abs(value) for _, value in steady))]
+    if swept:
+        lines += [("trim_code", trim_code), ("x_error_peak_mv", max(abs(value) for _, value in peaks))]
+    return lines
 
 
 def figures(folder):
-    trim_code = trim.read_code(folder)
-    return figures_of(readings(folder), trim_code)
+    counts = solve.check(folder)
+    values, swept = readings(folder)
+    return figures_of(values, trim.read_code(folder) if swept else None) + counts
 
 
 def main(argv=None):
-    return post.main("startup", figures, (StartupError, trim.TrimError), argv)
+    return post.main("startup", figures, (StartupError, trim.TrimError, solve.SolveError), argv)
 
 
 if __name__ == "__main__":

@@ -101,6 +101,8 @@ STARTUP_SOURCE = f"islora/schematic/templates/{STARTUP_TEMPLATE}"
 SYMBOL_TEMPLATE = "integrator.sym.j2"
 SYMBOL_SOURCE = f"islora/schematic/templates/{SYMBOL_TEMPLATE}"
 INTEGRATOR_NETLIST = "../build/netlist/isl_integrator.spice"
+# the typical corner's nodeset; islora.measure.run puts the run's own corner in its place
+NODESET = "../build/nodeset/tt.spice"
 
 # isl_integrator's pins in subcircuit order, with their ends on the symbol; the box spans +/-200 by +/-140
 SYMBOL_WIDTH, SYMBOL_HEIGHT = 200, 140
@@ -112,7 +114,10 @@ INTEGRATOR_PINS = (
     *((f"TRIM{bit}", "in", 120 - 20 * bit, -160) for bit in range(trim.BITS)),
     ("CAL", "in", 170, -160), ("CMP", "out", 220, 80),
 )
-CODE_BIT = ".func code_bit(c, i) {floor(c / 2**i) - 2 * floor(c / 2**(i + 1))}"
+# Each digital input reaches its pin through R and C, so a bit that the control block changes in a transient moves
+# in about 100 ns and not in one time step.
+EDGE_R = 10e3
+EDGE_TAU_S = 100e-9
 
 
 def templates():
@@ -136,25 +141,37 @@ def write_integrator_symbol(out_folder):
     return symbol
 
 
-def integrator_models():
-    """Models, the integrator's netlist and the parameters that the control block alters."""
-    return [f".lib {kit_library()} tt", f".include {INTEGRATOR_NETLIST}", ".param vdd=1.8",
-            f".param code={carry.FULL_SCALE}", f".param trim={trim.CENTRE}", ".param cal=0", CODE_BIT]
+# Gear integration, because the trapezoidal rule rang on the comparator's inner node (5.8 V at tt) where a bit changed.
+# With the default trtol of 7, a trim bit's change at tt was followed by a rejected step and then a solution with RF's
+# inner joints near -1.4 kV, on the res_xhigh_po model's root; trtol=1 keeps the steps short around such an event.
+TRANSIENT_OPTIONS = ".option method=gear trtol=1"
 
 
-def render_integrator_bench(template, source, control, **values):
+def integrator_models(nodeset=False, sweep=False):
+    """Models, the integrator's netlist, and the corner's nodeset or the startup bench's sweep parameter."""
+    lines = [f".lib {kit_library()} tt", f".include {INTEGRATOR_NETLIST}", TRANSIENT_OPTIONS]
+    if nodeset:
+        lines.append(f".include {NODESET}")
+    lines.append(".param vdd=1.8")
+    if sweep:
+        lines += [".param sweep=1", ".csparam sweep={sweep}"]
+    return lines
+
+
+def render_integrator_bench(template, source, control, models, **values):
     nets = {name: name.lower() for name, *_ in INTEGRATOR_PINS} | {"VDD": "VDD", "VSS": "VSS"}
     return templates().get_template(template).render(
         source=source, integrator_pins={name: (x, y) for name, _, x, y in INTEGRATOR_PINS}, dut_nets=nets,
-        trim_bits=trim.BITS, models="\n".join(integrator_models()), control=control, **values)
+        trim_bits=trim.BITS, models="\n".join(models), control=control, ramp=f"{trim.RAMP_S * 1e6:g}u",
+        edge_r=f"{EDGE_R:g}", edge_c=f"{EDGE_TAU_S / EDGE_R:g}", events_wave=trim.events_wave(), **values)
 
 
-def render_carry():
-    return render_integrator_bench(CARRY_TEMPLATE, CARRY_SOURCE, carry.control())
+def render_carry(bench=carry.CARRY):
+    return render_integrator_bench(CARRY_TEMPLATE, CARRY_SOURCE, carry.control(bench), integrator_models(nodeset=True))
 
 
 def render_startup():
-    return render_integrator_bench(STARTUP_TEMPLATE, STARTUP_SOURCE, startup.control(), ramp=f"{startup.RAMP_S * 1e6:g}u",
+    return render_integrator_bench(STARTUP_TEMPLATE, STARTUP_SOURCE, startup.control(), integrator_models(sweep=True),
                                    sweep_source=startup.SWEEP_SOURCE, sweep_wave=startup.sweep_wave())
 
 
@@ -186,9 +203,10 @@ def write_integrator_bench(out_folder, bench, source, rendered):
     return netlist
 
 
-def write_carry(out_folder):
-    """Render xschem/carry_tb.sch and the integrator's symbol, and netlist the bench into benches/carry.spice."""
-    return write_integrator_bench(out_folder, "carry", CARRY_SOURCE, render_carry())
+def write_carry(out_folder, bench=carry.CARRY):
+    """Render xschem/BENCH_tb.sch and the integrator's symbol, and netlist the bench into benches/BENCH.spice, for
+    the carry bench or the carry_high bench."""
+    return write_integrator_bench(out_folder, bench.name, CARRY_SOURCE, render_carry(bench))
 
 
 def write_startup(out_folder):

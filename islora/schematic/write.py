@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from . import testbench, xschem
+from ..measure import carry
 from ..design import MODELS, Design, DesignError, Device, load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -193,5 +194,6 @@ def main(args):
     testbench.write_loop(out)
     testbench.write_loop(out, "swing")
     testbench.write_carry(out)
+    testbench.write_carry(out, carry.HIGH)
     testbench.write_startup(out)
     return 0

@@ -1,7 +1,7 @@
 """Sizing of the CS/DN's class-A core: the CCII+ X stage, its error amplifier, the 16 unit Z branches with their
 three-way cascode switches, the 6-bit trim DAC on X and the bias network that feeds them from IBIAS.
 
-The X device is an nfet_01v8 with a res_xhigh_po source resistor that carries I_B plus the input current, fed with
+The X device is an nfet_01v8 with a res_high_po source resistor that carries I_B plus the input current, fed with
 I_B by a degenerated pfet_01v8 source, and every unit is one copy of each, so its net output is the signal. A
 PMOS-input error amplifier holds X at Y (VCM) through a low-threshold PMOS follower on the N gate line. The sizes
 are fixed by the copy and offset studies, and this module predicts the figures of each corner from the gm/ID and
@@ -48,7 +48,10 @@ class Sizes:
     # bias current of every X and unit branch, and the drop across each source resistor at it
     i_b: float = 3.5e-6
     v_degeneration: float = 0.3
-    resistor_w: float = 1.41
+    # Every resistor of the core is res_high_po, whose body is a plain resistor. The kit's res_xhigh_po body falls
+    # to zero at a few hundred volts, which gives a source or a node in series with a capacitor a false root in a
+    # transient.
+    resistor_w: float = 0.35
     n_copy: tuple = (4.0, 1.0)
     p_copy: tuple = (16.0, 2.0)
     n_cascode: tuple = (8.0, 0.5)
@@ -63,8 +66,6 @@ class Sizes:
     follower_units: int = 3
     tail_units: int = 4
     p_bias: tuple = (4.0, 2.0)
-    # Rd and Rz sit in series with capacitors, so they are res_high_po, whose model has no false root in a transient
-    high_po_w: float = 0.35
     # X loop damping from X to Y
     damping_r: float = 25e3
     damping_c_side: float = 31.5
@@ -82,26 +83,14 @@ class Sizes:
     logic_p: tuple = (0.84, 0.15)
 
 
-def resistor_length(value, w, passives_corner="typ"):
-    """Drawn length of one res_xhigh_po of width w that gives value at 27 C."""
-    low, high = 1.0, 400.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if passives.xhigh_po(w, middle, passives_corner) < value else (low, middle)
-    return round(round((low + high) / 2 / 0.005) * 0.005, 3)
-
-
-def series_resistor(name, p, n, value, w):
-    return Device(name, "res_high_po", {"p": p, "n": n, "b": "VSS"}, w, passives.high_po_length(value, w), 1, 1)
-
-
 def fet(kind, name, drain, gate, source, body, size, m=1):
     w, l = size
     return Device(name, kind, {"d": drain, "g": gate, "s": source, "b": body}, w, l, 1, m)
 
 
-def resistor(name, p, n, w, l):
-    return Device(name, "res_xhigh_po", {"p": p, "n": n, "b": "VSS"}, w, l, 1, 1)
+def resistor(name, p, n, value, w):
+    """One res_high_po of width w that gives value at 27 C."""
+    return Device(name, "res_high_po", {"p": p, "n": n, "b": "VSS"}, w, passives.high_po_length(value, w), 1, 1)
 
 
 def capacitor(name, top, bottom, side):
@@ -116,19 +105,17 @@ def pfet(name, drain, gate, source, size, m=1, body="VDD"):
     return fet("pfet", name, drain, gate, source, body, size, m)
 
 
-def degeneration_length(sizes):
-    return resistor_length(sizes.v_degeneration / sizes.i_b, sizes.resistor_w)
+def degeneration(sizes):
+    return sizes.v_degeneration / sizes.i_b
 
 
 # bias
 
 def bias(sizes):
     """P bias line, the P reference of the copies, the cascode gates and the trim DAC's reference chain."""
-    rw, rl = sizes.resistor_w, degeneration_length(sizes)
+    rw, rs = sizes.resistor_w, degeneration(sizes)
     ratio = sizes.i_b / IBIAS_CURRENT
     ref_width = round(IBIAS_UNIT[0] * ratio / 0.005) * 0.005
-    cascode_n = resistor_length(sizes.v_cascode_n / IBIAS_CURRENT, rw)
-    cascode_p = resistor_length(sizes.v_cascode_p / IBIAS_CURRENT, rw)
     return [
         # P bias line, one IBIAS unit
         nfet("mbn_p", "bp", "IBIAS", "VSS", IBIAS_UNIT),
@@ -137,35 +124,35 @@ def bias(sizes):
         # P reference diode of the copies, at I_B
         nfet("mbn_ref", "pref", "IBIAS", "VSS", (ref_width, IBIAS_UNIT[1])),
         pfet("mref", "pref", "pref", "spref", sizes.p_copy),
-        resistor("rref", "VDD", "spref", rw, rl),
+        resistor("rref", "VDD", "spref", rs, rw),
 
         # N cascode gate: a cascode diode on a resistor, fed from the P line
         pfet("mbp_cn", "vcasn", "bp", "VDD", sizes.p_bias),
         nfet("mcn", "vcasn", "vcasn", "scn", sizes.n_cascode),
-        resistor("rcn", "scn", "VSS", rw, cascode_n),
+        resistor("rcn", "scn", "VSS", sizes.v_cascode_n / IBIAS_CURRENT, rw),
 
         # P cascode gate
         nfet("mbn_cp", "vcasp", "IBIAS", "VSS", IBIAS_UNIT),
         pfet("mcp", "vcasp", "vcasp", "scp", sizes.p_cascode),
-        resistor("rcp", "VDD", "scp", rw, cascode_p),
+        resistor("rcp", "VDD", "scp", sizes.v_cascode_p / IBIAS_CURRENT, rw),
     ]
 
 
 # X stage and error amplifier
 
 def x_stage(sizes):
-    rw, rl = sizes.resistor_w, degeneration_length(sizes)
+    rw, rs = sizes.resistor_w, degeneration(sizes)
     side = sizes.damping_c_side
     return [
         nfet("mxn", "xn", "gn", "sxn", sizes.n_copy),
-        resistor("rxn", "sxn", "VSS", rw, rl),
+        resistor("rxn", "sxn", "VSS", rs, rw),
         nfet("mxnc", "X", "vcasn", "xn", sizes.n_cascode),
         pfet("mxp", "xp", "pref", "sxp", sizes.p_copy),
-        resistor("rxp", "VDD", "sxp", rw, rl),
+        resistor("rxp", "VDD", "sxp", rs, rw),
         pfet("mxpc", "X", "vcasp", "xp", sizes.p_cascode),
 
         # damping of the X loop
-        series_resistor("rd", "X", "xd", sizes.damping_r, sizes.high_po_w),
+        resistor("rd", "X", "xd", sizes.damping_r, rw),
         capacitor("cd", "xd", "VCM", side),
 
         # error amplifier: X on the diode side, so eo rises with X
@@ -174,7 +161,7 @@ def x_stage(sizes):
         fet("pfet_lvt", "mea2", "eo", "VCM", "tail", "tail", sizes.pair),
         nfet("mea3", "ea1", "ea1", "VSS", sizes.load),
         nfet("mea4", "eo", "ea1", "VSS", sizes.load),
-        series_resistor("rz", "eo", "ez", sizes.compensation_r, sizes.high_po_w),
+        resistor("rz", "eo", "ez", sizes.compensation_r, rw),
         capacitor("cc", "ez", "VSS", sizes.compensation_c_side),
 
         # follower on the N gate line, in its own well
@@ -194,13 +181,13 @@ def unit(sizes, index):
     A switch's gate sits on the cascode gate line when its destination is selected and on the far rail when not,
     so the switch that conducts is the unit's cascode. Each gate has its own inverter, powered from the line.
     """
-    rw, rl = sizes.resistor_w, degeneration_length(sizes)
+    rw, rs = sizes.resistor_w, degeneration(sizes)
     k = index
     devices = [
         nfet(f"mn{k}", f"dn{k}", "gn", f"sn{k}", sizes.n_copy),
-        resistor(f"rn{k}", f"sn{k}", "VSS", rw, rl),
+        resistor(f"rn{k}", f"sn{k}", "VSS", rs, rw),
         pfet(f"mp{k}", f"dp{k}", "pref", f"sp{k}", sizes.p_copy),
-        resistor(f"rp{k}", "VDD", f"sp{k}", rw, rl),
+        resistor(f"rp{k}", "VDD", f"sp{k}", rs, rw),
     ]
     for tag, select, target in DESTINATIONS:
         n_gate, p_gate = f"gn{tag}{k}", f"gp{tag}{k}"
@@ -339,11 +326,11 @@ OVERLAP = {"nfet": 0.2463e-15, "pfet": 0.0645e-15, "pfet_lvt": 0.02e-15}
 DRAIN_SHARE = 0.4
 
 # Mismatch that the tables don't hold, from the kit's model library: the threshold constant of pfet_01v8_lvt
-# over that of pfet_01v8, and the relative sigma of a res_xhigh_po body times sqrt(W L) and of each head
-# times sqrt(W), in um.
+# over that of pfet_01v8, and the relative sigma of a res_high_po body times sqrt(W L) and of its head times
+# sqrt(W), drawn sizes in um.
 LVT_MISMATCH = 10.89 / 5.856
-BODY_MISMATCH = 0.0464
-HEAD_MISMATCH = 0.063
+HIGH_PO_BODY_MISMATCH = 0.0206
+POLY_HEAD_MISMATCH = 0.063
 
 # The op-amp's input offset sigma over 30 samples at tt
 OPAMP_OFFSET = 1.9e-3
@@ -435,24 +422,18 @@ def chain(drawn, corner, resistance):
     return segments * resistance(w, l, corner.passives, corner.temp) * substrate_factor(corner.vdd / 2)
 
 
-def resistor_values(sizes, corner, resistance=passives.xhigh_po):
-    """Every resistor of the core at a corner, res_xhigh_po by resistance and res_high_po by the kit's equations,
-    which ngspice applies in whole."""
-    values = {}
-    for device in core_devices(sizes):
-        if device.kind == "res_xhigh_po":
-            values[device.name] = resistance(device.w, device.l, corner.passives, corner.temp)
-        elif device.kind == "res_high_po":
-            values[device.name] = passives.high_po(device.w, device.l, corner.passives, corner.temp, corner.process)
-    return values
+def resistor_values(sizes, corner):
+    """Every resistor of the core at a corner by the kit's res_high_po equations, which ngspice applies in whole."""
+    return {device.name: passives.high_po(device.w, device.l, corner.passives, corner.temp, corner.process)
+            for device in core_devices(sizes) if device.kind == "res_high_po"}
 
 
-def resistor_sigma(device, resistance, corner):
-    """Relative sigma of one res_xhigh_po, body and two heads."""
-    heads = resistance(device.w, 0.0592, corner.passives, corner.temp)
-    body = resistance(device.w, device.l, corner.passives, corner.temp) - heads
-    head = HEAD_MISMATCH / math.sqrt(device.w) * heads / 2
-    return math.hypot(body * BODY_MISMATCH / math.sqrt(device.w * device.l), head * math.sqrt(2)) / (body + heads)
+def resistor_sigma(device, corner):
+    """Relative sigma of one res_high_po, body and head."""
+    head = passives.high_po_head(device.w, corner.passives, corner.process)
+    body = passives.high_po(device.w, device.l, corner.passives, corner.temp, corner.process) - head
+    return math.hypot(body * HIGH_PO_BODY_MISMATCH / math.sqrt(device.w * device.l),
+                      head * POLY_HEAD_MISMATCH / math.sqrt(device.w)) / (body + head)
 
 
 # operating point
@@ -700,11 +681,10 @@ class Core:
                 continue
             if device.kind in TABLE_DEVICE:
                 stamp_mos(self.net, device, self.figures.get(device.name))
-            elif device.kind in ("res_xhigh_po", "res_high_po"):
+            elif device.kind == "res_high_po":
                 p, n = device.pins["p"], device.pins["n"]
                 self.net.branch(self.net.g, p, n, 1 / values[device.name])
-                width = (device.w - 0.056 if device.kind == "res_xhigh_po"
-                         else passives.high_po_width(device.w, corner.process))
+                width = passives.high_po_width(device.w, corner.process)
                 end = POLY_SUBSTRATE * POLY_SUBSTRATE_SCALE[corner.passives] * width * (device.l + HEAD_LENGTH) / 2
                 self.net.branch(self.net.c, p, "VSS", end)
                 self.net.branch(self.net.c, n, "VSS", end)
@@ -809,7 +789,7 @@ def dac_sigma(table, mismatch, sizes, corner, cells_apart=True):
     return 2 ** (TRIM_BITS - 1) * lsb * math.sqrt(squares)
 
 
-def offset_sources(core, mismatch, resistance, cells_apart=True):
+def offset_sources(core, mismatch, cells_apart=True):
     """Each device's current sigma in A and the nets it flows between, by group."""
     devices = {device.name: device for device in core.devices}
     operating = core.operating
@@ -820,9 +800,9 @@ def offset_sources(core, mismatch, resistance, cells_apart=True):
                  else "units" if base in UNIT_PARTS and name != base else None)
         if group is None:
             continue
-        if device.kind == "res_xhigh_po":
+        if device.kind == "res_high_po":
             current = operating.i_n if device.pins["n"] == "VSS" else operating.i_p
-            sigma = current * resistor_sigma(device, resistance, core.corner)
+            sigma = current * resistor_sigma(device, core.corner)
             groups[group].append((sigma, device.pins["p"], device.pins["n"]))
         else:
             figures = core.figures[name]
@@ -831,9 +811,9 @@ def offset_sources(core, mismatch, resistance, cells_apart=True):
     return groups
 
 
-def offsets(core, table, mismatch, rf, resistance, cells_apart=True):
+def offsets(core, table, mismatch, rf, cells_apart=True):
     """Sigma of each untrimmed offset term at VOUT, at code 4095 and VIN = VCM, and of X - Y."""
-    groups = offset_sources(core, mismatch, resistance, cells_apart)
+    groups = offset_sources(core, mismatch, cells_apart)
     terms = {}
     for group, sources in groups.items():
         responses = core.response([(a, b) for _, a, b in sources])
@@ -849,7 +829,7 @@ def offsets(core, table, mismatch, rf, resistance, cells_apart=True):
     return terms
 
 
-def unit_gain_sigma(core, table, mismatch, resistance):
+def unit_gain_sigma(core, table, mismatch):
     """Sigma in % of a unit's small-signal gain relative to the X stage's.
 
     The N copy's gain is gm / (1 + g Rs), with g = gm + gmbs + gds, so the resistor's mismatch reaches it almost
@@ -870,7 +850,7 @@ def unit_gain_sigma(core, table, mismatch, resistance):
     slope = math.log(gm[1] / gm[0]) / math.log(1.01 / 0.99)
 
     resistor = follow * (1 + divide * slope) * resistor_sigma(next(d for d in core.devices if d.name == "rn0"),
-                                                              resistance, core.corner)
+                                                              core.corner)
     threshold = divide * slope * divide * current_sigma(mismatch, device, figures.gm_id) / 100
     return 100 * math.sqrt(2) * math.hypot(resistor, threshold)
 
@@ -884,17 +864,18 @@ def room(operating, corner):
 
 
 def predict(sizes, corner_name, tables, mismatch, inputs, resistance=passives.xhigh_po, cells_apart=True):
-    """Figures of one locked corner from the tables, the mismatch tables and the kit's passive equations."""
+    """Figures of one locked corner from the tables, the mismatch tables and the kit's passive equations, with R
+    and RF by resistance."""
     corner = CORNERS[corner_name]
     table = tables[corner_name]
-    values = resistor_values(sizes, corner, resistance)
+    values = resistor_values(sizes, corner)
     r_input = chain(inputs.r, corner, resistance)
     rf = chain(inputs.rf, corner, resistance)
     peak = INPUT_PEAK / r_input
 
     core = Core(sizes, corner, table, values, r_input)
     pole, peaking = core.pole()
-    terms = offsets(core, table, mismatch[corner_name], rf, resistance, cells_apart)
+    terms = offsets(core, table, mismatch[corner_name], rf, cells_apart)
     noise_gain = 1 + rf / (3 * inputs.r_lad[corner_name])
     opamp = OPAMP_OFFSET * noise_gain
     total = math.sqrt(terms["common"] ** 2 + terms["units"] ** 2 + terms["amplifier"] ** 2 + opamp ** 2)
@@ -906,7 +887,7 @@ def predict(sizes, corner_name, tables, mismatch, inputs, resistance=passives.xh
     room_n_low, room_p_low = room(low, corner)
     copy_n = high.voltages["dn0"] - high.voltages["sn0"] - high.figures["mn0"].vdsat
     copy_p = core.operating.voltages["sp0"] - core.operating.voltages["dp0"] - core.operating.figures["mp0"].vdsat
-    gain_sigma = unit_gain_sigma(core, table, mismatch[corner_name], resistance)
+    gain_sigma = unit_gain_sigma(core, table, mismatch[corner_name])
     return {
         "r_input_ohm": r_input,
         "degeneration_ohm": values["rxn"],

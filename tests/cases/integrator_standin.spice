@@ -3,7 +3,9 @@
 * The unit weights (nominal 1) and the ladder's bit weights (nominal 2^i) can be moved to plant a carry error.
 * An error current ierror enters X and is copied with the signal, and the trim DAC adds trim_lsb per step from 32.
 * offset is a further shift of VOUT that the copies do not scale. X follows VCM with x_offset, x_slope and x_bow.
-* The inner nets that the startup and carry benches guard exist as xcsdn.* and xopamp.nc, held at guard_level (0 V).
+* A pin is high when it is above VDD/2, so the inputs that rise with the supply are read as they rise.
+* R and RF are chains of 2 and 8 segments with the schematic's joint names. The other guarded nets exist as
+* xcsdn.* and xopamp.nc and sit at VDD/2 plus guard_level (0 V).
 .subckt isl_integrator VDD VSS VIN VOUT VCM DUMP LREF IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL CMP
 + r=250e3 c=30e-12 rf=1e6 offset=0 ierror=0 trim_lsb=3.5e-9
@@ -12,8 +14,8 @@
 + unit8=1 unit9=1 unit10=1 unit11=1 unit12=1 unit13=1 unit14=1 unit15=1
 + ladder0=1 ladder1=2 ladder2=4 ladder3=8 ladder4=16 ladder5=32 ladder6=64 ladder7=128
 Rbias IBIAS VSS 100e3
-Xcsdn VSS standin_csdn_nets level={guard_level}
-Xopamp VSS standin_opamp_nets level={guard_level}
+Xcsdn VDD VSS standin_csdn_nets level={guard_level}
+Xopamp VDD VSS standin_opamp_nets level={guard_level}
 Rdump DUMP VSS 1e9
 Rlref LREF VSS 1e9
 
@@ -73,54 +75,70 @@ Bx xdrive VSS V = v(VCM, VSS) + {x_offset} + {x_slope} * (v(VIN) - v(VCM)) + {x_
 Rx xdrive x 1e3
 Cx x VSS {x_tau / 1e3}
 
-* non-inverting integrator around VCM
+* R from VIN to a copy of VCM, whose current the copies scale
+Rin1 VIN r_1 {r / 2}
+Rin2 r_1 tail {r / 2}
+Etail tail VSS VCM VSS 1
+
+* non-inverting integrator around VCM, RF in segments
 Ecm cm VSS VCM VSS 1
-Bin cm integral I = ((v(VIN) - v(VCM)) / {r} + {ierror} + {trim_lsb} * (v(trim) - 32)) * v(weight)
+Bin cm integral I = (2 * v(VIN, r_1) / {r} + {ierror} + {trim_lsb} * (v(trim) - 32)) * v(weight)
 Cint integral cm {c}
-Rint integral cm {rf}
+Rf1 integral rf_1 {rf / 8}
+Rf2 rf_1 rf_2 {rf / 8}
+Rf3 rf_2 rf_3 {rf / 8}
+Rf4 rf_3 rf_4 {rf / 8}
+Rf5 rf_4 rf_5 {rf / 8}
+Rf6 rf_5 rf_6 {rf / 8}
+Rf7 rf_6 rf_7 {rf / 8}
+Rf8 rf_7 cm {rf / 8}
+* VOUT stays within the supply as the op-amp's output does, held by 1 S past either rail
+Bclamp integral VSS I = max(v(integral, VSS) - v(VDD, VSS), 0) + min(v(integral, VSS), 0)
 Bout VOUT VSS V = v(integral) + {offset}
 .ends isl_integrator
 
-.subckt standin_csdn_nets VSS level=0
-Vxd xd VSS {level}
-Vez ez VSS {level}
-Vsxn sxn VSS {level}
-Vsxp sxp VSS {level}
-Vspref spref VSS {level}
-Vsp0 sp0 VSS {level}
-Vsn0 sn0 VSS {level}
-Vsp1 sp1 VSS {level}
-Vsn1 sn1 VSS {level}
-Vsp2 sp2 VSS {level}
-Vsn2 sn2 VSS {level}
-Vsp3 sp3 VSS {level}
-Vsn3 sn3 VSS {level}
-Vsp4 sp4 VSS {level}
-Vsn4 sn4 VSS {level}
-Vsp5 sp5 VSS {level}
-Vsn5 sn5 VSS {level}
-Vsp6 sp6 VSS {level}
-Vsn6 sn6 VSS {level}
-Vsp7 sp7 VSS {level}
-Vsn7 sn7 VSS {level}
-Vsp8 sp8 VSS {level}
-Vsn8 sn8 VSS {level}
-Vsp9 sp9 VSS {level}
-Vsn9 sn9 VSS {level}
-Vsp10 sp10 VSS {level}
-Vsn10 sn10 VSS {level}
-Vsp11 sp11 VSS {level}
-Vsn11 sn11 VSS {level}
-Vsp12 sp12 VSS {level}
-Vsn12 sn12 VSS {level}
-Vsp13 sp13 VSS {level}
-Vsn13 sn13 VSS {level}
-Vsp14 sp14 VSS {level}
-Vsn14 sn14 VSS {level}
-Vsp15 sp15 VSS {level}
-Vsn15 sn15 VSS {level}
+.subckt standin_csdn_nets VDD VSS level=0
+Bsxn sxn VSS V = v(VDD, VSS) / 2 + {level}
+Bsxp sxp VSS V = v(VDD, VSS) / 2 + {level}
+Bspref spref VSS V = v(VDD, VSS) / 2 + {level}
+Bscn scn VSS V = v(VDD, VSS) / 2 + {level}
+Bscp scp VSS V = v(VDD, VSS) / 2 + {level}
+Bxd xd VSS V = v(VDD, VSS) / 2 + {level}
+Bez ez VSS V = v(VDD, VSS) / 2 + {level}
+Bsn0 sn0 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp0 sp0 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn1 sn1 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp1 sp1 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn2 sn2 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp2 sp2 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn3 sn3 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp3 sp3 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn4 sn4 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp4 sp4 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn5 sn5 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp5 sp5 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn6 sn6 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp6 sp6 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn7 sn7 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp7 sp7 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn8 sn8 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp8 sp8 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn9 sn9 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp9 sp9 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn10 sn10 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp10 sp10 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn11 sn11 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp11 sp11 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn12 sn12 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp12 sp12 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn13 sn13 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp13 sp13 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn14 sn14 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp14 sp14 VSS V = v(VDD, VSS) / 2 + {level}
+Bsn15 sn15 VSS V = v(VDD, VSS) / 2 + {level}
+Bsp15 sp15 VSS V = v(VDD, VSS) / 2 + {level}
 .ends standin_csdn_nets
 
-.subckt standin_opamp_nets VSS level=0
-Vnc nc VSS {level}
+.subckt standin_opamp_nets VDD VSS level=0
+Bnc nc VSS V = v(VDD, VSS) / 2 + {level}
 .ends standin_opamp_nets

@@ -13,24 +13,26 @@ On a fresh machine these two commands do all set-up and work:
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds every table, netlist and layout from source, runs `signoff run signoff/integrator.toml`, prints `signoff/pending`, runs the tests, and runs the carry and startup benches once at tt (`make check-benches`) |
+| `bash .ci/run` | installs the packages, builds every table, netlist and layout from source, runs `signoff run signoff/integrator.toml`, prints `signoff/pending`, runs the tests, and runs the carry, carry_high and startup benches once at tt (`make check-benches`) |
 | `make test` | runs the tests (after the first command has made `.venv`) |
 
-`make` alone builds the views and signs them off, once `.venv` exists. signoff is not given the
-schematic netlist of isl_integrator yet, because one carry sample takes 11 to 14 minutes on one core
-and the locked rows ask for 64 of them (signoff/pending, islora:integrator_in_signoff). CI runs the
-carry and startup benches once at tt outside signoff instead; a carry run voided on a non-physical
-root of the resistor model counts as the listed miss (islora:miss:integrator_second_state), and any
-other failure fails. The steps can be run one at a time:
+`make` alone builds the views, writes the nodesets and signs the views off, once `.venv` exists.
+signoff is not given the schematic netlist of isl_integrator yet, because the locked rows ask for 64
+carry samples and 64 startup samples, which do not fit CI's hour on two cores with the rest
+(signoff/pending, islora:integrator_in_signoff). CI runs the carry benches and the startup bench once
+at tt outside signoff instead (`make check-benches`). A run that breaks a solving rule (a stepping
+note, a nodeset on a missing net, X more than 10 mV off VCM, a guarded net outside the supply) is
+void and fails, and so does a run over the budget's counts. The steps can be run one at a time:
 
 | step | command | result |
 |---|---|---|
 | gm/ID and mismatch tables | `make tables` | build/tables/CORNER.npz for tt, ss, ff, sf and fs, and build/tables/mismatch_tt.npz and mismatch_ss.npz (A_VT, A_beta) |
 | sizing | `make size` | build/design/opamp.toml, passives.toml, ladder.toml, decoder.toml, comparator.toml and csdn.toml; the committed copies in design/ are what the views use, and signoff checks that they equal the rebuilt ones |
-| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator, and the study cell isl_csdn_binary), benches/loop.spice, swing.spice, carry.spice and startup.spice |
+| schematics and benches | `make schematic` | xschem/*.sch and *.sym, build/netlist/*.spice (isl_opamp, isl_comparator, isl_csdn, isl_integrator, and the study cell isl_csdn_binary), benches/loop.spice, swing.spice, carry.spice, carry_high.spice and startup.spice |
+| nodesets | `make nodesets` | build/nodeset/CORNER.spice for tt, ss_hot, ff_cold and ss_hot_fastrc, from a power-up and trim search of isl_integrator followed by a checked operating point at code 4095; every operating point of the carry benches starts from it |
 | layout | `make layout` | Magic Tcl in build/layout, GDS in build/gds |
 | sign-off | `make signoff` | `signoff run signoff/integrator.toml` |
-| benches outside signoff | `make check-benches`, or `.venv/bin/python -m islora.measure.run carry --corners ss_hot_fastrc --seeds 30` (`--csdn binary` for the binary-decoding study cell) | the carry and startup benches on the schematic netlist of isl_integrator, at chosen corners and seeds, in build/check or build/studies/csdn |
+| benches outside signoff | `make check-benches`, or `.venv/bin/python -m islora.measure.run carry --corners ss_hot_fastrc --seeds 30 --budget` (`--csdn binary` for the binary-decoding study cell) | the carry, carry_high and startup benches on the schematic netlist of isl_integrator, at chosen corners and seeds, in build/check or build/studies/csdn, with each run's loads, resets, operating points, largest Newton count of an operating point and CPU seconds |
 
 ## Tools
 
