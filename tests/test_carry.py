@@ -33,8 +33,9 @@ def bench_id(bench):
 # synthetic run folders
 
 def write_gain(folder, code, gain, phase_deg=0.0, vin=1.0):
+    vin = complex(vin)
     vout = gain * vin * cmath.exp(1j * math.radians(phase_deg))
-    row = [carry.GAIN_HZ, vout.real, vout.imag, vin, 0.0]
+    row = [carry.GAIN_HZ, vout.real, vout.imag, vin.real, vin.imag]
     text = " frequency v(vout) v(vout) v(vin) v(vin)\n " + " ".join(f"{value:.12e}" for value in row) + "\n"
     (Path(folder) / carry.gain_file(code)).write_text(text)
 
@@ -436,6 +437,14 @@ def test_seed_ten_at_511_is_void(tmp_path, capsys):
     write_all(tmp_path)
     write_operating_point(tmp_path, 511, 2.625532044218)
     failed(tmp_path, capsys, "v(vout) reads 2.62553 V with VDD at 1.8 V", "is void")
+
+
+def test_gain_divides_by_an_input_of_magnitude_one_half(tmp_path):
+    # v(vin) = 0.3 + 0.4j (0.5) and v(vout) = 600 + 800j (1000), so G = 1000 / 0.5 = 2000 by hand
+    row = [carry.GAIN_HZ, 600.0, 800.0, 0.3, 0.4]
+    text = " frequency v(vout) v(vout) v(vin) v(vin)\n " + " ".join(f"{value:.12e}" for value in row) + "\n"
+    (tmp_path / carry.gain_file(4095)).write_text(text)
+    assert carry.gain(tmp_path, 4095) == pytest.approx(2000.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=bench_id)

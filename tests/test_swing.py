@@ -128,6 +128,34 @@ def test_coarse_transient_fails(tmp_path):
         figures(tmp_path)
 
 
+def window_rows(count, before=5):
+    """Rows whose last PERIODS periods hold exactly count samples, evenly spaced, with a few samples before them."""
+    span = swing.PERIODS / SETTING.frequency
+    end, step = swing.SETTLE + 2 * span, span / count
+    kept = [end - index * step for index in range(count)]
+    earlier = [end - span - step / 2 - index * step for index in range(before)]
+    return [(time, VDD / 2, VDD, VDD / 2) for time in sorted(kept + earlier)]
+
+
+# 20 periods of 50 samples, the least that the harmonic fit takes
+LEAST_SAMPLES = 1000
+
+
+def test_window_with_exactly_the_least_samples_passes():
+    assert len(swing.window(window_rows(LEAST_SAMPLES), SETTING.frequency)) == LEAST_SAMPLES
+
+
+def test_window_with_one_sample_fewer_fails():
+    with pytest.raises(swing.SwingError, match=f"{LEAST_SAMPLES - 1} samples in 20 periods"):
+        swing.window(window_rows(LEAST_SAMPLES - 1), SETTING.frequency)
+
+
+def test_window_keeps_only_the_last_periods():
+    # five samples lie before the last 20 periods and must not reach the fit
+    rows = window_rows(LEAST_SAMPLES, before=5)
+    assert swing.window(rows, SETTING.frequency) == rows[5:]
+
+
 @pytest.mark.parametrize("net", ["out", "nc"])
 @pytest.mark.parametrize("level, voids", [(VDD + post.RAIL_MARGIN_V - 0.01, False), (VDD + post.RAIL_MARGIN_V + 0.01, True),
                                           (-post.RAIL_MARGIN_V + 0.01, False), (-post.RAIL_MARGIN_V - 0.01, True)])

@@ -141,7 +141,7 @@ def window(data, frequency, periods=PERIODS):
     start = time[-1] - periods / frequency
     if time[0] > start + 0.01 / frequency:
         raise SwingError(f"the transient holds {(time[-1] - time[0]) * frequency:.2f} periods, fewer than {periods}")
-    kept = [row for row in data if row[0] >= min(start, time[0])]
+    kept = [row for row in data if row[0] >= max(start, time[0])]
     if len(kept) < periods * SAMPLES_PER_PERIOD:
         raise SwingError(f"{len(kept)} samples in {periods} periods, fewer than {SAMPLES_PER_PERIOD} a period")
     return kept
