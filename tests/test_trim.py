@@ -280,7 +280,7 @@ def test_wave_must_start_from_the_ramp(tmp_path, start_s, passes):
     if passes:
         check(tmp_path, code)
     else:
-        with pytest.raises(trim.TrimError, match="not from the supply ramp's start"):
+        with pytest.raises(trim.TrimError, match="not from t = 0"):
             check(tmp_path, code)
 
 

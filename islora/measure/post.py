@@ -58,6 +58,20 @@ def table(path, header, error):
     return rows
 
 
+def guarded_table(path, header, nets, first_step_s, error):
+    """Rows of a transient that starts within first_step_s of t = 0, with every net of nets inside the supply at
+    every time point."""
+    rows = table(path, header, error)
+    if not 0 <= rows[0]["time"] <= first_step_s:
+        raise error(f"{path}: the transient starts at {rows[0]['time']:g} s, not from t = 0")
+    for row in rows:
+        for net in nets:
+            reason = outside_supply(net, row[net], row["v(vdd)"], f" at {row['time']:g} s")
+            if reason:
+                raise error(f"{path}: {reason}, so the run fell on a {VOID} and is void")
+    return rows
+
+
 def main(bench, figures, error, argv=None):
     """figures(folder) gives (name, value) pairs; error is the exception class of a bad run folder."""
     argv = sys.argv[1:] if argv is None else argv

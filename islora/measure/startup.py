@@ -75,16 +75,7 @@ def control():
 
 def read(path):
     """Rows of numbers of a wrdata file of this bench, with time rising from 0 and every net inside the supply."""
-    path = Path(path)
-    rows = post.table(path, HEADER, StartupError)
-    if not 0 <= rows[0]["time"] <= STEP_S:
-        raise StartupError(f"{path}: the run starts at {rows[0]['time']:g} s, not from the supply ramp's start")
-    for row in rows:
-        for node in NODES:
-            reason = post.outside_supply(node, row[node], row["v(vdd)"], f" at {row['time']:g} s")
-            if reason:
-                raise StartupError(f"{path}: {reason}, so the run fell on a {post.VOID} and is void")
-    return rows
+    return post.guarded_table(Path(path), HEADER, NODES, STEP_S, StartupError)
 
 
 def at(path, rows, time, offset, exact=True):

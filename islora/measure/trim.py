@@ -174,14 +174,7 @@ def check_wave(folder, guarded, trim_code, x_limit_v):
     x_limit_v of VCM at the end of every trial, and CMP at the trial ends giving the code that the search kept."""
     path = Path(folder) / WAVE_FILE
     header = ("time",) + wave_columns(guarded)
-    rows = post.table(path, header, TrimError)
-    if not 0 <= rows[0]["time"] <= STEP_S:
-        raise TrimError(f"{path}: the transient starts at {rows[0]['time']:g} s, not from the supply ramp's start")
-    for row in rows:
-        for net in guarded:
-            reason = post.outside_supply(net, row[net], row["v(vdd)"], f" at {row['time']:g} s")
-            if reason:
-                raise TrimError(f"{path}: {reason}, so the run fell on a {post.VOID} and is void")
+    rows = post.guarded_table(path, header, guarded, STEP_S, TrimError)
 
     found = 0
     for bit, end in zip(reversed(range(BITS)), trial_ends()):
