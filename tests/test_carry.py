@@ -436,7 +436,7 @@ def test_seed_ten_at_511_is_void(tmp_path, capsys):
     # tt_mm seed 10 of the carry study put VOUT at 2.6255 V at code 511 with and without the trim
     write_all(tmp_path)
     write_operating_point(tmp_path, 511, 2.625532044218)
-    failed(tmp_path, capsys, "v(vout) reads 2.62553 V with VDD at 1.8 V", "is void")
+    failed(tmp_path, capsys, "v(vout) reads 2.62553 V at code 511 with VDD at 1.8 V", "is void")
 
 
 def test_gain_divides_by_an_input_of_magnitude_one_half(tmp_path):

@@ -2,9 +2,9 @@
 
 The bench holds one isl_integrator at full supply and runs the trim search in one transient from its operating point
 at code 0, and then steps its code with alter on the code's level sources, so every code sees the same mismatch sample
-and the same trim code in one load of the circuit. Each code gets an AC run at 100 Hz, from which we take the gain G = |vout/vin|, and the deck's .option
-keepopinfo keeps that run's own operating point as a plot of its own, from which we take VOUT - VCM and X - VCM.
-Every operating point starts from the corner's nodeset. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1.
+and the same trim code in one load of the circuit. Each code gets an AC run at 100 Hz, from which we take the gain
+G = |vout/vin|, and the deck's .option keepopinfo keeps that run's own operating point as a plot of its own, from
+which we take VOUT - VCM and X - VCM. Every operating point starts from the corner's nodeset. DNL at c/c+1 is (G(c+1) - G(c)) / (G(4095)/4095) - 1.
 
 The carry bench holds the locked carries and code 4095, with the untrimmed offset at code 4095, which is VOUT - VCM at
 the end of the search's first trial (trim.first_trial_offset). An operating point at the centre trim code put VOUT on a
@@ -75,7 +75,8 @@ def control(bench=CARRY):
     sweep = f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}"
     written = " ".join(OPERATING_POINT_HEADER[1:])
     lines = ["* every AC run keeps its own operating point as the plot before it", ".option keepopinfo",
-             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(powered=True), "resume",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "", *trim.search(powered=True),
+             "resume",
              *solve.marker("trim_search", "tran"), f"wrdata {trim.WAVE_FILE} {' '.join(trim.wave_columns(GUARDED))}",
              "", "* codes with the trim: the gain from the AC run, then the offsets from its operating point"]
     for code in bench.codes:
@@ -134,16 +135,12 @@ def offset(folder, code):
     if name != AC_OPERATING_POINT:
         raise CarryError(f"{path.name} was written from the plot '{name}', not from the AC run's operating point "
                          f"('{AC_OPERATING_POINT}')")
-    _, vdd, vcm, x, *guarded = read(path, OPERATING_POINT_HEADER)
-    for net, value in zip(GUARDED, guarded):
-        reason = post.outside_supply(net, value, vdd)
-        if reason:
-            raise CarryError(f"{path}: {reason}, so the operating point at code {code} fell on a {post.VOID} and the "
-                             "run is void")
-    if not abs(x - vcm) < integrator.X_LIMIT_V:
-        raise CarryError(f"{path}: X - VCM reads {(x - vcm) * 1e3:.4g} mV at code {code}, where "
-                         f"{integrator.X_LIMIT_V * 1e3:g} mV is the limit, so the run is void")
-    return guarded[0] - vcm
+    _, vdd, *values = read(path, OPERATING_POINT_HEADER)
+    state = dict(zip(OPERATING_POINT_HEADER[2:], values))
+    reason = integrator.broken(state, vdd, GUARDED, f" at code {code}")
+    if reason:
+        raise CarryError(f"{path}: {reason}, so the run is void")
+    return state["v(vout)"] - state["v(vcm)"]
 
 
 def dnl(gains, pair):

@@ -7,11 +7,14 @@ RF's segments, and every resistor's node whose only other connection is a capaci
 import tomllib
 from pathlib import Path
 
+from . import post
+
 PASSIVES = Path(__file__).resolve().parents[2] / "design/passives.toml"
 UNITS = 16
 
 # X within this of VCM after every solve, or the run is void
 X_LIMIT_V = 10e-3
+PROBE = "v(xdut.x)"
 
 CSDN_GUARDED = ("sxn", "sxp", "spref", "scn", "scp", "xd", "ez",
                 *(f"s{side}{unit}" for unit in range(UNITS) for side in "np"))
@@ -43,3 +46,18 @@ def guarded(path=PASSIVES):
     """Vectors that every solve must hold inside the supply."""
     return ("v(vout)", *(vector(f"xdut.{net}") for net in chain_nets(path)),
             *(vector(f"xdut.xcsdn.{net}") for net in CSDN_GUARDED), "v(xdut.xopamp.nc)")
+
+
+def broken(values, vdd, nets, when=""):
+    """Why a solved state (vectors by name) breaks the rules: a net of nets outside the supply, or X too far from
+    VCM; None where it keeps them."""
+    for net in nets:
+        if net not in values:
+            return f"{net} is not among the solved nets"
+        reason = post.outside_supply(net, values[net], vdd, when)
+        if reason:
+            return f"{reason}, a {post.VOID}"
+    error = values[PROBE] - values["v(vcm)"]
+    if not abs(error) < X_LIMIT_V:
+        return f"X - VCM reads {error * 1e3:.4g} mV{when}, where {X_LIMIT_V * 1e3:g} mV is the limit"
+    return None

@@ -2,10 +2,10 @@
 
 A fresh operating point of the integrator fails direct Newton because of the X regulation loop, and ends in gmin
 stepping, which can land on a root of the resistor model. So we never solve it from nothing. The first run powers
-the block up in the startup bench's deck, runs the trim search and settles at its code 4095 for five RF C with CAL low, and the
-last values of every net become a draft nodeset. The second run solves the operating point at code 4095 from that
-draft, and it must keep the benches' rules itself (no stepping, X within 10 mV of VCM, every guarded net inside the supply) before
-its solution is written as build/nodeset/CORNER.spice.
+the block up in the startup bench's deck, runs the trim search and settles at its code 4095 for five RF C with CAL
+low, and the last values of every net become a draft nodeset. The second run solves the operating point at code 4095
+from that draft, and it must keep the benches' rules itself (no stepping, X within 10 mV of VCM, every guarded net
+inside the supply) before its solution is written as build/nodeset/CORNER.spice.
 
 The draft holds every net but those that the bench's sources drive, because a draft of the analog nets alone
 failed direct Newton at ss_hot_fastrc. The nodeset written for the benches leaves out every net whose level follows
@@ -85,26 +85,16 @@ def nodeset_text(values, title):
 
 def ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(run.SPICEINIT)
-    (folder / "deck.spice").write_text(deck)
-    with (folder / solve.LOG).open("w") as log:
-        done = run.subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
-                                  stderr=run.subprocess.STDOUT, stdin=run.subprocess.DEVNULL)
-    if done.returncode:
-        raise NodesetError(f"ngspice ended with {done.returncode} in {folder}; see {folder / solve.LOG}")
+    status, _ = run.ngspice(folder, deck)
+    if status:
+        raise NodesetError(f"ngspice ended with {status} in {folder}; see {folder / solve.LOG}")
 
 
 def check_state(folder, values, vdd, when):
-    for net in integrator.guarded():
-        if net not in values:
-            raise NodesetError(f"{folder}: {net} is not among the solved nets")
-        reason = post.outside_supply(net, values[net], vdd, when)
-        if reason:
-            raise NodesetError(f"{folder}: {reason}, a {post.VOID}")
-    error = values[trim.PROBE] - values["v(vcm)"]
-    if not abs(error) < integrator.X_LIMIT_V:
-        raise NodesetError(f"{folder}: X - VCM reads {error * 1e3:.4g} mV{when}")
-    return error
+    reason = integrator.broken(values, vdd, integrator.guarded(), when)
+    if reason:
+        raise NodesetError(f"{folder}: {reason}")
+    return values[integrator.PROBE] - values["v(vcm)"]
 
 
 def settle(folder, corner):

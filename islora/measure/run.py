@@ -91,6 +91,17 @@ def deck(bench, corner_name, seed=None, benches=ROOT / "benches", netlist=NETLIS
     return "\n".join(lines)
 
 
+def ngspice(folder, text):
+    """Run a deck in folder with one thread, its output in the log; ngspice's exit status and CPU seconds."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(text)
+    with (folder / solve.LOG).open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run(bench, corner_name, seed, out, netlist=NETLIST):
     """One run in its own folder, with its figures, its counts and the CPU seconds of ngspice."""
     label = corner_name if seed is None else f"{corner_name}_seed{seed:02d}"
@@ -98,20 +109,14 @@ def run(bench, corner_name, seed, out, netlist=NETLIST):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck(bench, corner_name, seed, netlist=netlist))
     started = time.time()
-    with (folder / solve.LOG).open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    status, cpu_seconds = ngspice(folder, deck(bench, corner_name, seed, netlist=netlist))
     seconds = time.time() - started
     post = subprocess.run([sys.executable, "-m", f"islora.measure.{bench}", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
     figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
     result = {"bench": bench, "corner": corner_name, "seed": seed, "seconds": round(seconds, 1),
-              "cpu_seconds": round(usage.ru_utime + usage.ru_stime, 1), "ngspice_exit": process.returncode,
+              "cpu_seconds": round(cpu_seconds, 1), "ngspice_exit": status,
               "post_exit": post.returncode, "figures": figures}
     if post.returncode:
         result["error"] = post.stderr.strip()

@@ -23,13 +23,12 @@ STEP_S = trim.STEP_S
 RAMP_CODES = (0, 4095)
 SWEEP_CODE = 4095
 SWING_V = 0.6
-# VIN - VCM of the sweep source against time, after the trim search and 20 us with CAL low: 0.6 V in 25 us is
-# 24 V/ms, and the X loop's own lag at 20 MHz turns that into under 0.2 mV.
+# VIN - VCM of the sweep source against time, from t = 0 and after the trim search and 150 us with CAL low: 0.6 V
+# in 25 us is 24 V/ms, and the X loop's own lag at 20 MHz turns that into under 0.2 mV.
 SWEEP_START_S = trim.SETTLED_S
-SWEEP = tuple((SWEEP_START_S + time, value) for time, value in (
+SWEEP = ((0.0, 0.0), *((SWEEP_START_S + time, value) for time, value in (
     (0.0, 0.0), (25e-6, -SWING_V), (30e-6, -SWING_V), (55e-6, 0.0), (80e-6, SWING_V), (85e-6, SWING_V),
-    (110e-6, 0.0), (135e-6, -SWING_V), (140e-6, -SWING_V)))
-SWEEP = ((0.0, 0.0),) + SWEEP
+    (110e-6, 0.0), (135e-6, -SWING_V), (140e-6, -SWING_V))))
 SWEEP_STOP_S = SWEEP[-1][0]
 SWEEP_SOURCE = "vsweep"
 # where each reading is taken in the code-4095 run, and the VIN - VCM that the sweep source holds there

@@ -2,18 +2,17 @@
 
 The startup bench and the nodeset's settle run start the block in a transient from the zero state (uic), in which
 VDD, IBIAS, VCM, DUMP, LREF and VIN ramp from 0, so ngspice solves no operating point from nothing. The carry benches
-start the search from an operating point of the powered block instead (search). Each digital input is VDD times a level
-source that the control block sets with alter, so the code, CAL and the first trial's trim bits rise with the supply
+start the search from an operating point of the powered block instead (search). Each digital input is VDD times a
+level source that the control block sets with alter, so the code, CAL and the first trial's trim bits rise with the supply
 and no input changes at the end of the ramp. The trim search runs in the same transient: TRIM[5:0] by successive
 approximation at code 4095 with VIN at VCM and CAL high, from bit 5 down, each trial held for the 150 us that the
 datasheet allows and kept while CMP reads low. The found code stays on the trim level sources.
 """
 
-import math
 import re
 from pathlib import Path
 
-from . import post
+from . import integrator, post
 
 BITS = 6
 CENTRE = 1 << (BITS - 1)
@@ -42,7 +41,7 @@ STEP_S = 1e-6
 # so ngspice takes its first step after the change at a tenth of the gap.
 EVENT_GAP_S = 10e-9
 
-PROBE = "v(xdut.x)"
+PROBE = integrator.PROBE
 
 
 class TrimError(RuntimeError):
@@ -159,12 +158,18 @@ def wave_columns(guarded):
     return ("v(vdd)", "v(vcm)", "v(cmp)", PROBE, *guarded)
 
 
+def point_after(rows, end):
+    """The first time point after end, where the transient stopped, or None unless it lies within a step of end."""
+    row = next((row for row in rows if row["time"] > end), None)
+    return row if row is not None and row["time"] <= end + STEP_S * (1 + 1e-9) else None
+
+
 def first_trial_offset(rows):
     """VOUT - VCM at the end of the first trial, where the block has held code 4095 at the centre trim code for the
     whole trial: the untrimmed offset. CAL only enables the comparator, whose input draws no current."""
     end = trial_ends()[0]
-    row = next((row for row in rows if row["time"] > end), None)
-    if row is None or row["time"] > end + STEP_S * (1 + 1e-9):
+    row = point_after(rows, end)
+    if row is None:
         raise TrimError(f"the trim wave has no time point within {STEP_S:g} s after the first trial ends at {end:g} s")
     return row["v(vout)"] - row["v(vcm)"]
 
@@ -178,9 +183,10 @@ def check_wave(folder, guarded, trim_code, x_limit_v):
 
     found = 0
     for bit, end in zip(reversed(range(BITS)), trial_ends()):
-        row = next((row for row in rows if row["time"] > end), None)
-        if row is None or row["time"] > end + STEP_S * (1 + 1e-9):
-            raise TrimError(f"{path} has no time point within {STEP_S:g} s after the trial of bit {bit} ends at {end:g} s")
+        row = point_after(rows, end)
+        if row is None:
+            raise TrimError(f"{path} has no time point within {STEP_S:g} s after the trial of bit {bit} ends at "
+                            f"{end:g} s")
         error = row[PROBE] - row["v(vcm)"]
         if not abs(error) < x_limit_v:
             raise TrimError(f"{path}: X - VCM reads {error * 1e3:.4g} mV at the end of the trial of bit {bit}, where "
