@@ -11,6 +11,12 @@ res_high_po and cap_mim_m3_1, and every bias comes from the IBIAS gate net of th
 All figures below were made with ngspice 45 on the kit's combined library, as signoff writes it, by the
 commands given with each table. Run folders land under build/studies/csdn/.
 
+Every DNL in this study is the DNL of the gain at 100 Hz, where the op-amp's loop gain hides the
+ladder's load. f_int itself is not monotonic beside the carries while the ladder's legs sit on the
+virtual ground: it falls at 3840/3841, 2048/2049 and every step that adds a ladder leg without removing
+one (the plan estimates 16.7 and 8.9 LSB at the first two at ff_cold), until the ladder buffer keeps the
+legs off it (design review, row 11). No bench of the project takes DNL from f_int yet.
+
 The circuit
 -----------
 
@@ -582,3 +588,4 @@ Not done
 * the carry bench with 30 samples at ss_hot and at ss, -40 C, 1.62 V
 * the comparator's offset in the loop
 * the ladder buffer, which keeps the ladder's legs off the virtual ground
+* DNL taken from f_int

@@ -135,8 +135,9 @@ Cases of the second review
      - DC part fixed: one 510 kOhm leg on the virtual ground moves the gain at 100 Hz by 0.07 LSB of
        code 3841 at ss_hot_fastrc, with the op-amp schematic in C parallel RF (the review-case test,
        which holds it under 0.25 LSB). With the ladder as sized, 3 R_lad is 32 to 91 kOhm and the same
-       step is 0.4 to 0.6 LSB, a listed miss (islora:miss:ladder_leg_loading). The carry pairs and the
-       f_int part are not built yet (islora:case_ladder_loading).
+       step is 0.4 to 0.6 LSB, a listed miss (islora:miss:ladder_leg_loading). The carry_high bench
+       holds 3840/3841 and the other pairs, but takes DNL from the gain at 100 Hz only; taken from
+       f_int the case fails (row 11, islora:case_ladder_loading).
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -173,13 +174,18 @@ Row 15 is the second operating point that the offset study found, with its mecha
      - fault escapes, blocks monotonic f_int
      - A ladder buffer keeps the ladder off the virtual ground; the carry bench takes DNL from f_int
        as well.
-     - open (ladder buffer, islora:miss:ladder_leg_loading, islora:case_ladder_loading)
+     - open (ladder buffer). Until it is built, fint_linearity fails at ff_cold (codes with no ladder
+       leg selected sit more than 1 % above the best-fit line), and f_int is not monotonic beside the
+       carries: it falls at 3840/3841, 2048/2049 and every step that adds a ladder leg without
+       removing one, so dnl_carry_high taken from f_int fails at every corner
+       (islora:case_ladder_loading). The carry benches take DNL from the gain at 100 Hz only.
    * - 12
      - With the legs on the virtual ground the 3840/3841 step at 100 Hz loses 3841 (NG - 1) / A0 LSB.
      - blocks dnl_carry_high if the op-amp's gain falls
      - Removed at the cause by the ladder buffer of row 11.
-     - open (ladder buffer); the carry bench at tt reads +0.22 LSB at 3840/3841 with the legs on OUT
-       (doc/csdn_study.rst)
+     - open (ladder buffer); with the legs on OUT the carry_high bench's least DNL of the gain at
+       100 Hz is -0.0019 to -0.0032 LSB at the four corners (CS/DN study, "Benches solved once per
+       deck")
    * - 13
      - A sine that starts at t = 0 leaves a decaying term as large as the output, and the swing bench
        started untrimmed.

@@ -22,7 +22,9 @@ Ports
      - OUT is in phase with INP; in the integrator INP sits on VCM and INN is the virtual ground
    * - OUT
      - output
-     - drives C, RF and the next stage's 100 kOhm in parallel with 5 pF
+     - drives C, RF and the next stage's 100 kOhm in parallel with 5 pF. OUT must carry at least
+       5 pF, the load for which the margins below are given: with no load the loop is unstable at
+       fast transistors, -40 C, 1.98 V and high passives.
    * - IBIAS
      - input
      - 2 uA sunk into the diode m0

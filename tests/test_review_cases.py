@@ -48,7 +48,8 @@ def test_bit_zero_leg_moves_the_high_codes_by_less_than_one_lsb(tmp_path, corner
 
 
 LOADING_MISS = ("islora:miss:ladder_leg_loading: with the ladder as sized (R_lad 10.5 to 30 kOhm), bit 0's leg "
-                "moves the high codes by 0.4 to 0.6 LSB, more than the quarter LSB this case allows")
+                "moves the gain at 100 Hz of the high codes by 0.4 to 0.6 LSB, more than the quarter LSB this case "
+                "allows")
 
 
 @pytest.mark.xfail(reason=LOADING_MISS, strict=True)

@@ -7,6 +7,15 @@ integrator of the CMOS quadrature signal generator for impedance spectroscopy (M
 "A CMOS Self-Contained Quadrature Signal Generator for SoC Impedance Spectroscopy", Sensors 2018,
 Section 2.1). The second, for a later release, is a delta-sigma modulator that reuses it.
 
+How isl_integrator must be driven and loaded:
+
+- VCM, DUMP and LREF are each driven from a VDD/2 source of 100 ohm or less up to f_int, as the benches
+  drive them. The ladder's signal current flows into LREF, so LREF's source resistance enters the
+  ladder's division and the DNL at the carries.
+- VOUT carries at least 5 pF, the load for which the op-amp's margins are given (its loop bench loads
+  OUT with 100 kOhm in parallel with 5 pF to VCM). A lighter load is not easier: with nothing on VOUT
+  the op-amp's loop is unstable at fast transistors, -40 C, 1.98 V and high passives.
+
 ## Commands
 
 On a fresh machine these two commands do all set-up and work:
