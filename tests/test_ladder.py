@@ -191,6 +191,38 @@ def test_termination_devices_short_alike():
         assert first == pytest.approx(0.49, abs=0.01)
 
 
+@pytest.mark.parametrize("values, expected", [([-1.0, -2.0], 1), ([-2.0, -1.0], 0)], ids=["later", "earlier"])
+def test_first_least_picks_the_least_in_either_order(values, expected):
+    assert ladder.first_least(values) == expected
+
+
+def test_first_least_takes_the_first_of_equal_steps():
+    # within the tolerance the earlier code wins, whichever of the two rounding made smaller
+    assert ladder.first_least([-0.25, -0.25 - 0.99 * ladder.SAME_STEP_LSB]) == 0
+    assert ladder.first_least([-0.25 - 0.99 * ladder.SAME_STEP_LSB, -0.25]) == 0
+
+
+def test_first_least_keeps_a_step_just_past_the_tolerance():
+    assert ladder.first_least([-0.25, -0.25 - 1.01 * ladder.SAME_STEP_LSB]) == 1
+
+
+@pytest.mark.parametrize("values, message", [([], "no DNL values"), ([-0.25, math.nan], "not a number")],
+                         ids=["empty", "nan"])
+def test_first_least_rejects_missing_or_garbled_values(values, message):
+    with pytest.raises(LadderError, match=message):
+        ladder.first_least(values)
+
+
+def test_termination_short_is_least_at_its_first_equal_step():
+    # half of the codes step by -0.25 LSB with the termination shorted; the table names the first of them
+    devices = ladder.ladder_devices(sizes())
+    table = ladder.short_table(devices)
+    values = [ladder.dnl(devices, code, shorted=("term_a",)) for code in range(255)]
+    assert table["term_a"]["least_at"] == 0
+    assert values[0] == pytest.approx(-0.25, abs=1e-4)
+    assert sum(abs(value - min(values)) <= ladder.SAME_STEP_LSB for value in values) == 128
+
+
 def test_carry_sensitivity():
     # At 127/128 the MSB leg carries half the input, so its leg device moves the carry by 256/4 LSB per unit
     # of dg/g. Its switches share that between them, because ref7 conducts at 127 and out7 at 128. Scaling

@@ -237,6 +237,26 @@ def dnl_gain(devices, code):
     return math.sqrt(sum(value ** 2 for value in dnl_sensitivity(devices, code).values()))
 
 
+# DNL values closer than this are the same step: the nodal solution's rounding, 1e-14 LSB on this model, is far
+# below it, and a real difference between two codes' steps far above it
+SAME_STEP_LSB = 1e-9
+
+
+def first_least(values):
+    """The first index whose value is within SAME_STEP_LSB of the least, so rounding never picks among equal steps.
+
+    With the termination shorted, half of the codes step by the same -0.25 LSB to within 1e-14, and the code that
+    numpy's argmin returned among them differed between machines.
+    """
+    values = list(values)
+    if not values:
+        raise LadderError("no DNL values to take the least of")
+    if any(math.isnan(value) for value in values):
+        raise LadderError("a DNL value is not a number")
+    least = min(values)
+    return next(index for index, value in enumerate(values) if value - least <= SAME_STEP_LSB)
+
+
 def short_table(devices):
     """DNL at the bench's ladder carries, and the least over every code, with each leg device shorted."""
     names = [f"leg{bit}" for bit in range(BITS - 1, -1, -1)] + ["term_a"]
@@ -244,7 +264,7 @@ def short_table(devices):
     for name in names:
         values = [dnl(devices, code, shorted=(name,)) for code in range(2 ** BITS - 1)]
         table[name] = {"dnl_63_lsb": values[63], "dnl_127_lsb": values[127], "dnl_least_lsb": min(values),
-                       "least_at": int(np.argmin(values))}
+                       "least_at": first_least(values)}
     return table
 
 
